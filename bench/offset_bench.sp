@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 * reltol=1e-3 moved the offset by 0.04 mV against 1e-4 at tt and runs in 60% of the time
 * The plain Newton start of the operating point reached nan at sf, -40 C, so gmin stepping
 * starts at once (noopiter).
-.options reltol=1e-3 noopiter
+.options reltol=1e-3 noopiter klu
 
 * columns, row 0 of column 0 holds the 1 that is read before the trial
 xc0 bl0 blb0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
@@ -73,29 +73,39 @@ xwq q 0 cparasitic c=10f
 xff ffq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 
 * The trial's bench current stands in for a cell: it flows while the replica word line is
-* high, so the split it leaves at sa_en follows each corner's own timing. unit runs from -1
-* to 1, and span mV of split need about 0.15 uA per mV.
-.param unit=0
-bcellb blb0 0 i={0.15u*span*max(unit,0)}*0.5*(1+tanh((v(rwl)-{vdd}/2)/0.03))
-bcell bl0 0 i={0.15u*span*max(-unit,0)}*0.5*(1+tanh((v(rwl)-{vdd}/2)/0.03))
+* high, so the split it leaves at sa_en follows each corner's own timing. About 0.03 uA per mV
+* of span gives a split near span mV for a level of 1 at tt; the search below measures the
+* true scale in each run. The level is a source altered between trials, so no trial reloads
+* the circuit.
+vunit unit 0 0
+.csparam span_mv={span}
+bcellb blb0 0 i={0.03u*span}*max(v(unit),0)*0.5*(1+tanh((v(rwl)-{vdd}/2)/0.03))
+bcell bl0 0 i={0.03u*span}*max(-v(unit),0)*0.5*(1+tanh((v(rwl)-{vdd}/2)/0.03))
 
 .control
 save v(vdd) v(q) v(sa_en) v(iso) v(az) v(rwl) v(xs.bl_mx) v(xs.blb_mx) v(xs.sa_out) v(xs.sa_outb)
-let vddv = 0
 set lo = -1
 set hi = 1
+set have_lo = 0
+set have_hi = 0
+set split_lo = 0
+set split_hi = 0
+set gap = 1000
 set step = 0
-set split_lo = none
-set split_hi = none
 set pregain = none
+set mid = 0
 
-* ten steps of bisection, each from a fresh start; tran starts a new plot, so the
-* loop state is kept in shell variables
-repeat 10
-  let middle = ($lo + $hi)/2
-  set mid = $&middle
-  alterparam unit = $&middle
-  reset
+* The split at sa_en is linear in the bench current. The first trial (level 0) and the second
+* (level 0.5 towards the other decision) give its offset and scale, from which the search range
+* becomes plus and minus span mV of split at sa_en. Bisection then halves it, each trial from
+* a fresh operating point; tran starts a new plot, so the loop state is kept in shell
+* variables. It stops once two trials of opposite decision lie at most 0.25 mV apart in the
+* split seen at sa_en, or after 14 trials.
+while $gap gt 0.25
+  if $step ge 14
+    break
+  end
+  alter vunit dc = $mid
   tran 50p 18.5n
   let half = v(vdd)[0]/2
   let split = v(xs.bl_mx) - v(xs.blb_mx)
@@ -120,25 +130,61 @@ repeat 10
     echo "az_level_v = $&az_level"
     set first_split = $&split_iso
     set first_spread = $&spread_iso
+    set s0 = $&split_sa
   end
   if $step eq 1
     let gain = (spread_iso - $first_spread)/(split_iso - $first_split)
     set pregain = $&gain
+    let scale = (split_sa - $s0)/$mid
+    let lo_range = (-span_mv/1000 - $s0)/scale
+    let hi_range = (span_mv/1000 - $s0)/scale
+    set scale_mv = $&scale
+    if $have_lo eq 0
+      set lo = $&lo_range
+    end
+    if $have_hi eq 0
+      set hi = $&hi_range
+    end
   end
   if decision gt half
     set hi = $mid
     set split_hi = $&split_sa
+    set have_hi = 1
   else
     set lo = $mid
     set split_lo = $&split_sa
+    set have_lo = 1
+  end
+  if $have_lo eq 1
+    if $have_hi eq 1
+      let gapv = 1000*abs($split_hi - $split_lo)
+      set gap = $&gapv
+    end
+  end
+  if $step eq 0
+    if decision gt half
+      set mid = -0.5
+    else
+      set mid = 0.5
+    end
+  else
+    let middle = ($lo + $hi)/2
+    set mid = $&middle
   end
   let next = $step + 1
   set step = $&next
 end
 
-* the threshold lies between the two closest trials of opposite decision; if every trial
-* gave one decision, no offset is printed and the run fails
+* The threshold lies between the two closest trials of opposite decision. If every trial gave
+* one decision, or the last two of opposite decision are over 0.25 mV apart, no offset is
+* printed and the run fails.
 echo "pre_gain = $pregain"
-let offset = 500*($split_lo + $split_hi)
-echo "offset_mv = $&offset"
+echo "trials = $step"
+if $gap le 0.25
+  echo "bracket_mv = $gap"
+  let offset = 500*($split_lo + $split_hi)
+  echo "offset_mv = $&offset"
+else
+  echo "no offset: the bisection ended $gap mV wide after $step trials"
+end
 .endc

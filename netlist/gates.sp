@@ -1,13 +1,13 @@
-.subckt inv a y vdd vss wn=0.5u wp=1u
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt inv a y vdd vss wn=0.5u wp=1u mm=1
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm}
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm}
 .ends inv
 
-.subckt nand2 a b y vdd vss wn=0.7u wp=0.7u
-xna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
-xnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt nand2 a b y vdd vss wn=0.7u wp=0.7u mm=1
+xna y a n1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm}
+xnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm}
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm}
 .ends nand2
 
 .subckt nand3 a b c y vdd vss wn=0.9u wp=0.6u
