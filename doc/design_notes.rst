@@ -126,9 +126,30 @@ side. The offset deck now sets ``reltol=1e-3``, which moved the nominal offset a
 Offset sigma above 5 mV
 -----------------------
 With the first phase driver and two replica cells, eight samples gave an offset sigma of 3.6 to
-4.3 mV at ss, ff and fs and 6.6 mV at sf (``runs/offset/attempt2_first_phase_driver``). After the phase driver was resized and the replica cells
-were tied to 0, 40 samples give 5.6 mV at ss, 6.9 mV at tt and sf, 7.2 mV at fs and 8.0 mV at
-ff (``runs/ci/2026-12-24_ci_run``), although the pre-gain rose from 2.7 to 3.7. With the first
-phase driver put back into the same bench, 16 samples at tt gave 6.0 mV at a pre-gain of 3.0
-(``runs/offset/experiment_first_driver_tt``), so the driver's timing is not the main cause. The cause is not found yet, and the rows offset_sigma and offset_sigma_typical stay
-pending.
+4.3 mV at ss, ff and fs and 6.6 mV at sf (``runs/offset/attempt2_first_phase_driver``). After the
+phase driver was resized and the replica cells were tied to 0, 40 samples gave 5.6 mV at ss,
+6.9 mV at tt and sf, 7.2 mV at fs and 8.0 mV at ff (``runs/ci/2026-12-24_ci_run``), although the
+pre-gain rose from 2.7 to 3.7.
+
+The kit's mismatch was then switched on for one device group of the slice at a time
+(``offset_split``, 16 samples at tt, ``runs/offset/2026-12-24_split_tt``). The sigma was 6.11 mV
+for the inverter pair, 4.22 mV for the cross-coupling switches, 2.85 mV for the isolation
+switches, 1.54 mV for the auto-zero switches with their dummies, and 0.16 mV or less for the
+capacitors and for precharge, equaliser and mux. Everything else, which includes the mismatch of
+the columns, replica and phase driver that stays on in every group, gave 0.42 mV. Their root sum
+of squares is 8.1 mV against 6.75 mV for the whole slice over the same seeds, so the groups
+partly cancel. Over the inverter pair's samples the offset followed the trip mismatch left at
+the end of auto-zero as 0.87 times it (correlation 0.995), about twice the 0.45 that charge
+sharing at cross-coupling alone predicts for a pre-gain of 3.7.
+
+The cause was the order of the last two phases. The resized driver raised ``sa_en`` only once the
+far end of ``iso`` had fallen, so for 150 to 200 ps both inverter inputs floated with the
+isolation switches' channel charge on them. That charge dropped both inputs by 27 mV, the pair
+amplified it as a common-mode step, and both outputs stood about 150 mV above trip when the
+cross-coupling switches closed. The latch then started far from trip, where the stored
+correction no longer holds and each inverter's own mismatch decides. ``iso`` now falls only
+once ``sa_en`` has passed a threshold, so the latch starts from the auto-zeroed, pre-amplified
+state with the capacitors still on its inputs, and the channel charges of the two switch pairs
+meet at the same moment. Over the same five samples of the inverter pair alone the offset fell
+from between -8.1 and 16.8 mV to between -1.4 and 0.1 mV
+(``runs/offset/2026-12-24_phase_order_experiment``).
