@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl venv stimulus typ mc signoff test check clean
+.PHONY: all rtl venv stimulus layout typ mc signoff test check clean
 
 all: rtl venv
 
@@ -25,6 +26,9 @@ venv: build/venv/.ready
 stimulus: venv
 	$(PYTHON) -m piste.patterns bench/stimulus
 
+layout:
+	$(KLAYOUT_PYTHON) layout/sense_slice.py
+
 typ: all
 	signoff sim $(CONFIG) macro_checker macro_inverse macro_pattern --corner tt -j $(JOBS)
 
@@ -41,7 +45,7 @@ signoff: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all layout test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 clean:

@@ -1,0 +1,411 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+PITCH = 6.4
+TRACK = [0.34 + 0.44 * k for k in range(14)]
+OUT = os.environ.get("LAYOUT_OUT", "build/gds")
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "nwell": (31, 0),
+}
+PIN = {"metal3": (30, 2), "metal4": (50, 2)}
+TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
+
+# devices, top row first
+# a row is a tie ("ptap", "ntap"), a region break ("nwell" or "pwell"), or a list of devices:
+# (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side)
+# the right device of a pair mirrors the left one about the slice centre
+ROWS = [
+    "pwell",
+    "ptap",
+    [("xpm.xw0", "n", 0.6, 0.13, "bl0", "wsel0", "wbl", 1.2, "l"),
+     ("xpm.xw1", "n", 0.6, 0.13, "bl1", "wsel1", "wbl", 4.6, "r")],
+    [("xpm.xwb0", "n", 0.6, 0.13, "blb0", "wsel0", "wblb", 1.2, "l"),
+     ("xpm.xwb1", "n", 0.6, 0.13, "blb1", "wsel1", "wblb", 4.6, "r")],
+    [("xwd.xe0", "n", 1.0, 0.13, "n0", "wr_en", "wbl", 1.0, "l"),
+     ("xwd.xe1", "n", 1.0, 0.13, "n1", "wr_en", "wblb", 4.4, "r")],
+    [("xwd.xd0", "n", 1.0, 0.13, "vss", "db", "n0", 1.0, "l"),
+     ("xwd.xd1", "n", 1.0, 0.13, "vss", "d", "n1", 4.4, "r")],
+    [("xwd.xdn", "n", 0.3, 0.13, "vss", "d", "db", 2.6, "l")],
+    "ptap",
+    "nwell",
+    "ntap",
+    [("xwd.xdp", "p", 0.6, 0.13, "vdd", "d", "db", 2.6, "l")],
+    [("xpm.xp0", "p", 0.3, 0.13, "vdd", "pre_n", "bl0", 1.2, "l"),
+     ("xpm.xp1", "p", 0.3, 0.13, "vdd", "pre_n", "bl1", 4.9, "r")],
+    [("xpm.xpb0", "p", 0.3, 0.13, "vdd", "pre_n", "blb0", 1.2, "l"),
+     ("xpm.xpb1", "p", 0.3, 0.13, "vdd", "pre_n", "blb1", 4.9, "r")],
+    [("xpm.xe0", "p", 0.3, 0.13, "bl0", "eq_n", "blb0", 1.2, "l"),
+     ("xpm.xe1", "p", 0.3, 0.13, "bl1", "eq_n", "blb1", 4.9, "r")],
+    [("xpm.xm0", "p", 0.5, 0.13, "bl0", "mux0_n", "bl_mx", 1.2, "l"),
+     ("xpm.xm1", "p", 0.5, 0.13, "bl1", "mux1_n", "bl_mx", 4.7, "r")],
+    [("xpm.xmb0", "p", 0.5, 0.13, "blb0", "mux0_n", "blb_mx", 1.2, "l"),
+     ("xpm.xmb1", "p", 0.5, 0.13, "blb1", "mux1_n", "blb_mx", 4.7, "r")],
+    [("xpm.xpm", "p", 0.3, 0.13, "vdd", "pre_n", "bl_mx", 1.2, "l"),
+     ("xpm.xpbm", "p", 0.3, 0.13, "vdd", "pre_n", "blb_mx", 4.9, "r")],
+    [("xpm.xem", "p", 0.3, 0.13, "bl_mx", "eq_n", "blb_mx", 2.6, "l")],
+    "ntap",
+    "straps",
+    "pwell",
+    "ptap",
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xiso1.xs", "n", 0.4, 0.13, "top1", "iso", "in1", 2.05, "l"),
+     ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xinv1.xn", "n", 0.8, 0.26, "vss", "in1", "sa_outb", 2.05, "l"),
+     ("xsa.xinv2.xn", "n", 0.8, 0.26, "vss", "in2", "sa_out", 3.55, "r"),
+     ("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
+     ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xaz1.xd", "n", 0.2, 0.13, "in1", "azb", "in1", 2.05, "l"),
+     ("xsa.xaz2.xd", "n", 0.2, 0.13, "in2", "azb", "in2", 4.15, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 3.0, "l")],
+    [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 3.0, "r")],
+    "ptap",
+    "nwell",
+    "ntap",
+    [("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 0.7, "l"),
+     ("xsa.xinv1.xp.a", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
+     ("xsa.xinv2.xp.a", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
+     ("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 5.3, "r")],
+    [("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 0.7, "l"),
+     ("xsa.xinv1.xp.b", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
+     ("xsa.xinv2.xp.b", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
+     ("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 5.3, "r")],
+    [("xdl.xrst.xpa", "p", 0.3, 0.13, "vdd", "sa_outb", "rst_n", 1.5, "l"),
+     ("xdl.xset.xpa", "p", 0.3, 0.13, "vdd", "sa_out", "set_n", 4.6, "r")],
+    [("xdl.xrst.xpb", "p", 0.3, 0.13, "vdd", "dlat", "rst_n", 1.5, "l"),
+     ("xdl.xset.xpb", "p", 0.3, 0.13, "vdd", "dlat", "set_n", 4.6, "r")],
+    [("xdl.xqb.xpa", "p", 0.4, 0.13, "vdd", "rst_n", "qb_int", 1.5, "l"),
+     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 4.5, "r")],
+    [("xdl.xqb.xpb", "p", 0.4, 0.13, "vdd", "q_int", "qb_int", 2.6, "l")],
+    [("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 2.6, "r")],
+    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 2.6, "l")],
+    "ntap",
+    "pwell",
+    "ptap",
+    [("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 1.5, "l"),
+     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.6, "r")],
+    [("xdl.xrst.xnb", "n", 0.3, 0.13, "vss", "dlat", "rst_mid", 1.5, "l"),
+     ("xdl.xset.xnb", "n", 0.3, 0.13, "vss", "dlat", "set_mid", 4.6, "r")],
+    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_mid", "rst_n", "qb_int", 1.5, "l"),
+     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 4.5, "r")],
+    [("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 2.6, "l")],
+    [("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 2.6, "r")],
+    [("xdl.xdrv.xn", "n", 0.5, 0.13, "vss", "qb_int", "q", 2.6, "l")],
+    "ptap",
+]
+
+TRACKS = {
+    "vss": [0, 13], "vdd": [1, 12],
+    "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
+    "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
+    "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
+    "in1": [2], "top1": [3], "sa_outb": [4], "iso": [5], "az": [6], "azb": [7], "sa_en": [8],
+    "sa_out": [9], "top2": [10], "in2": [11],
+    "rst_n": [3], "dlat": [5], "qb_int": [6], "q_int": [7], "set_n": [10], "q": [8],
+    "rst_mid": [2], "qb_mid": [2], "set_mid": [11], "q_mid": [11],
+}
+CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
+            "sa_en", "dlat"]
+TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
+BOTTOM_PORTS = ["q"]
+
+SPACE = {"metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.25}
+REGION_GAP = 0.6
+TIE_HEIGHT = 1.0
+CAP_SIDE = 3.6
+
+
+def channel(w, l):
+    offset = 0.34 if w >= 0.3 else 0.37
+    return offset, 2 * offset + l
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Slice:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("sense_slice")
+        self.wires = []
+        self.stubs = []
+        self.rails = {}
+        self.ends = {}
+        self.reserved = []
+        self.psd = []
+
+    def box(self, layer, x1, y1, x2, y2, net=None, cell=None):
+        x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        (cell or self.cell).shapes(self.layout.layer(*LAYER[layer])).insert(box)
+        if net is not None:
+            self.wires.append((layer, box, net))
+
+    def square(self, layer, x, y, side, net=None):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
+
+    def via1(self, x, y, net):
+        self.square("via1", x, y, 0.19)
+
+    def stub(self, x, y, net):
+        track = min(TRACKS[net], key=lambda k: abs(TRACK[k] - x))
+        xt = TRACK[track]
+        low, high = min(x, xt) - 0.1, max(x, xt) + 0.1
+        if high - low < 0.5:
+            if low < PITCH / 2:
+                high = low + 0.5
+            else:
+                low = high - 0.5
+        self.box("metal2", low, y - 0.145, high, y + 0.145, net)
+        self.square("via2", xt, y, 0.19)
+        self.ends.setdefault((net, track), []).append(y)
+
+    def pcell(self, name, params, trans):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
+
+    def device(self, entry, y0):
+        name, kind, w, l, bottom, gate, top, x0, side = entry
+        offset, length = channel(w, l)
+        model = "nmos" if kind == "n" else "pmos"
+        # narrow devices get 0.3 um of active under their contacts, centred on the channel
+        shift = max(w, 0.3) / 2 + w / 2
+        self.pcell(model, {"w": f"{w}u", "l": f"{l}u"}, db.DCplxTrans(1, 90, False, x0 + shift, y0))
+        if kind == "p":
+            self.psd.append((x0 - 0.3, y0 - 0.18, x0 + w + 0.3, y0 + length + 0.18))
+
+        # gate pad
+        y_gate = y0 + offset + l / 2
+        sign = -1 if side == "l" else 1
+        edge = x0 if side == "l" else x0 + w
+        x_pad = edge + sign * 0.42
+        self.box("poly", edge + sign * 0.15, y0 + offset, edge + sign * 0.3, y0 + offset + l)
+        self.square("poly", x_pad, y_gate, 0.30)
+        self.square("cont", x_pad, y_gate, 0.16)
+        self.box("metal1", x_pad - 0.145, y_gate - 0.16, x_pad + 0.145, y_gate + 0.16)
+        self.via1(x_pad, y_gate, gate)
+        self.stub(x_pad, y_gate, gate)
+
+        # a dummy ties source, drain and gate together on metal1
+        if name == "dummy":
+            inner = x0 + 0.16 if side == "l" else x0 + w - 0.16
+            self.box("metal1", x_pad - sign * 0.145, y0 + 0.07, inner, y0 + length - 0.07)
+            return
+
+        # source and drain fingers
+        low, high = x0 + 0.145, x0 + w - 0.145
+        for net, y_via, y_bar in ((bottom, y0 - 0.3, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
+            target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
+            x = x0 + w / 2 if high < low else min(max(target, low), high)
+            self.box("metal1", x - 0.145, y_via - 0.145 * (1 if y_via < y_bar else -1), x + 0.145, y_bar)
+            self.via1(x, y_via, net)
+            self.stub(x, y_via, net)
+
+    def tie(self, y, kind):
+        net = "vss" if kind == "ptap" else "vdd"
+        self.box("activ", 0.3, y - 0.18, 6.1, y + 0.18)
+        if kind == "ptap":
+            self.box("psd", 0.2, y - 0.28, 6.2, y + 0.28)
+        x = 0.46
+        while x + 0.08 <= 6.0:
+            self.square("cont", x, y, 0.16)
+            x += 0.36
+        self.box("metal1", 0.0, y - 0.145, PITCH, y + 0.145)
+        for track in TRACKS[net]:
+            self.via1(TRACK[track], y, net)
+            self.stub(TRACK[track], y, net)
+        self.rail(net, y)
+
+    def rail(self, net, y):
+        self.box("metal4", 0.0, y - 0.15, PITCH, y + 0.15, net)
+        self.rails.setdefault(net, []).append(y)
+
+    def stack(self, x, y, net, top="metal5"):
+        self.square("via3", x, y, 0.19)
+        self.square("metal4", x, y, 0.4, net)
+        self.ends.setdefault((net, TRACKS[net][0]), []).append(y)
+        if top == "metal5":
+            self.square("via4", x, y, 0.19)
+        self.reserved.append(y)
+
+    def build(self):
+        region, rows = -1, []
+        for entry in ROWS:
+            if entry in ("pwell", "nwell"):
+                region += 1
+                rows.append((entry, region, REGION_GAP if region else 0.0))
+            elif entry in ("ptap", "ntap"):
+                rows.append((entry, region, TIE_HEIGHT))
+            elif entry == "straps":
+                rows.append((entry, region, 1.6))
+            else:
+                rows.append((entry, region, max(channel(d[2], d[3])[1] for d in entry) + 1.15))
+        self.height = sum(height for _, _, height in rows)
+
+        # rows, top first
+        y, levels, wells, spans = self.height, [], {}, {}
+        for entry, region, height in rows:
+            bottom = y - height
+            spans.setdefault(region, [bottom, y])[0] = bottom
+            if entry == "nwell":
+                wells[region] = True
+            elif entry in ("ptap", "ntap"):
+                self.tie(bottom + height / 2, entry)
+            elif entry == "straps":
+                self.straps = (bottom + 0.4, bottom + 1.15)
+            elif isinstance(entry, list):
+                y0 = bottom + 0.575
+                self.psd = []
+                for device in entry:
+                    self.device(device, y0)
+                if self.psd:
+                    self.box("psd", min(b[0] for b in self.psd), self.psd[0][1],
+                             max(b[2] for b in self.psd), self.psd[0][3])
+                offset, length = channel(entry[0][2], entry[0][3])
+                levels.append((y0 + offset + entry[0][3] / 2, y0 - 0.3, y0 + length + 0.3,
+                               {d[5] for d in entry}))
+            y = bottom
+        self.spans = spans
+
+        # wells
+        for region, (low, high) in spans.items():
+            if wells.get(region):
+                self.box("nwell", 0.0, low, PITCH, high)
+
+        self.capacitors(spans[2][1])
+
+        # control rails at the first row that uses each line
+        taken = [y for ys in self.rails.values() for y in ys] + self.reserved
+        for net in CONTROLS:
+            for gate_y, low_y, high_y, gates in levels:
+                if net not in gates:
+                    continue
+                free = [y for y in (gate_y, low_y, high_y) if all(abs(y - t) > 0.55 for t in taken)]
+                if free:
+                    self.rail(net, free[0])
+                    taken.append(free[0])
+                    break
+            else:
+                raise SystemExit(f"no room for the {net} rail")
+
+        # trunks
+        for net, ys in self.rails.items():
+            for track in TRACKS[net]:
+                for y in ys:
+                    self.square("via3", TRACK[track], y, 0.19)
+                    self.ends.setdefault((net, track), []).append(y)
+        for (net, track), ys in sorted(self.ends.items()):
+            low, high = min(ys) - 0.15, max(ys) + 0.15
+            if net in ("vdd", "vss"):
+                low, high = 0.0, self.height
+            if net in TOP_PORTS:
+                high = self.height
+            if net in BOTTOM_PORTS:
+                low = 0.0
+            x = TRACK[track]
+            if high - low < 0.75:
+                low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+            self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+
+    def capacitors(self, top):
+        island_top = top - 2.0
+        mim_top1 = island_top - 0.31 - 0.3 - 0.6 - CAP_SIDE
+        mim_top2 = mim_top1 - 5.1
+        island_bottom = mim_top2 - 0.6 - 0.3 - 0.31
+        x_mim = (PITCH - CAP_SIDE) / 2
+        for y_mim, plate, x_island, y_island, tm1 in (
+                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, 2.48, mim_top1 + 0.54, island_top + 0.63)),
+                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, 5.56, island_bottom - 0.63, mim_top2 + 3.06))):
+            self.pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, db.DCplxTrans(1, 0, False, x_mim, y_mim))
+            self.wires.append(("metal5", db.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + CAP_SIDE + 0.6,
+                                                 y_mim + CAP_SIDE + 0.6), plate))
+            net = "top1" if plate == "bl_mx" else "top2"
+            self.square("metal5", x_island, y_island, 0.62, net)
+            self.square("topvia1", x_island, y_island, 0.42)
+            self.box("topmetal1", tm1[0], tm1[2], tm1[1], tm1[3])
+            self.stack(x_island, y_island, net)
+
+        # bottom plates reach the mux outputs over metal5
+        y_bl, y_blb = self.straps
+        x = TRACK[6]
+        self.stack(x, y_bl, "bl_mx")
+        self.box("metal5", x - 0.15, mim_top1 + CAP_SIDE + 0.3, x + 0.15, y_bl + 0.2, "bl_mx")
+        x = TRACK[7]
+        self.stack(x, y_blb, "blb_mx")
+        self.box("metal5", x - 0.2, y_blb - 0.15, 6.15, y_blb + 0.15, "blb_mx")
+        self.box("metal5", 5.85, mim_top2 + 1.6, 6.15, y_blb + 0.15, "blb_mx")
+        self.box("metal5", 5.4, mim_top2 + 1.6, 6.15, mim_top2 + 1.9, "blb_mx")
+
+    def label(self, cell, layer, net, x, y, width, height):
+        cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
+        cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, x, y))
+
+    def ports(self, cell, suffix="", offset=0.0, shared=True):
+        for net in TOP_PORTS + BOTTOM_PORTS:
+            x = TRACK[TRACKS[net][0]] + offset
+            y = self.height - 0.3 if net in TOP_PORTS else 0.3
+            self.label(cell, "metal3", net + suffix, x, y, 0.2, 0.6)
+        if shared:
+            for net in CONTROLS + ["vdd", "vss"]:
+                self.label(cell, "metal4", net, PITCH / 2, self.rails[net][0], 0.6, 0.3)
+
+    def check(self, copies=1):
+        wires = [(layer, box.moved(db.DVector(PITCH * k, 0)), net)
+                 for k in range(copies) for layer, box, net in self.wires]
+        errors = []
+        for i, (layer, box, net) in enumerate(wires):
+            for other_layer, other, other_net in wires[i + 1:]:
+                if layer != other_layer or net == other_net:
+                    continue
+                gap = max(other.left - box.right, box.left - other.right, other.bottom - box.top, box.bottom - other.top)
+                if gap < SPACE[layer] - 1e-6:
+                    errors.append(f"{layer} {net} {box} against {other_net} {other}")
+        if errors:
+            raise SystemExit("\n".join(errors[:20]))
+
+
+def write(path, layout):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    piece = Slice(layout)
+    piece.build()
+    piece.check(copies=3)
+    piece.ports(piece.cell)
+    write(os.path.join(OUT, "sense_slice.gds"), layout)
+
+    # three abutted slices, ports labelled in the array cell alone
+    layout = db.Layout()
+    layout.dbu = 0.001
+    piece = Slice(layout)
+    piece.build()
+    array = layout.create_cell("sense_array")
+    for k in range(3):
+        array.insert(db.DCellInstArray(piece.cell.cell_index(), db.DTrans(PITCH * k, 0)))
+        piece.ports(array, f"_{k}", PITCH * k, shared=(k == 0))
+    write(os.path.join(OUT, "sense_array.gds"), layout)
+    print(f"sense_slice {PITCH} x {piece.height:.2f} um")
+
+
+main()
