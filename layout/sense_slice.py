@@ -58,14 +58,6 @@ ROWS = [
     "pwell",
     "ptap",
     [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xiso1.xs", "n", 0.4, 0.13, "top1", "iso", "in1", 2.05, "l"),
-     ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
-     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
-    [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xinv1.xn", "n", 0.8, 0.26, "vss", "in1", "sa_outb", 2.05, "l"),
-     ("xsa.xinv2.xn", "n", 0.8, 0.26, "vss", "in2", "sa_out", 3.55, "r"),
-     ("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 5.3, "r")],
-    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
      ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
@@ -73,6 +65,14 @@ ROWS = [
      ("xsa.xaz1.xd", "n", 0.2, 0.13, "in1", "azb", "in1", 2.05, "l"),
      ("xsa.xaz2.xd", "n", 0.2, 0.13, "in2", "azb", "in2", 4.15, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xiso1.xs", "n", 0.4, 0.13, "top1", "iso", "in1", 2.05, "l"),
+     ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xinv1.xn", "n", 0.8, 0.26, "vss", "in1", "sa_outb", 2.05, "l"),
+     ("xsa.xinv2.xn", "n", 0.8, 0.26, "vss", "in2", "sa_out", 3.55, "r"),
+     ("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 5.3, "r")],
     [("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 3.0, "l")],
     [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 3.0, "r")],
     "ptap",
@@ -115,13 +115,14 @@ TRACKS = {
     "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
     "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
-    "in1": [2], "top1": [3], "sa_outb": [4], "iso": [5], "az": [6], "azb": [7], "sa_en": [8],
-    "sa_out": [9], "top2": [10], "in2": [11],
+    "top1": [2], "in1": [3], "sa_outb": [4], "iso": [5], "az": [6], "azb": [7], "sa_en": [8],
+    "sa_out": [9], "in2": [10], "top2": [11],
     "rst_n": [3], "dlat": [5], "qb_int": [6], "q_int": [7], "set_n": [10], "q": [8],
     "rst_mid": [2], "qb_mid": [2], "set_mid": [11], "q_mid": [11],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
+BALANCED = ["iso", "az", "azb", "sa_en"]
 TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
 BOTTOM_PORTS = ["q"]
 
@@ -237,12 +238,12 @@ class Slice:
         self.box("metal4", 0.0, y - 0.15, PITCH, y + 0.15, net)
         self.rails.setdefault(net, []).append(y)
 
-    def stack(self, x, y, net, top="metal5"):
+    def stack(self, x, y, net, x_top=None):
+        x_top = x if x_top is None else x_top
         self.square("via3", x, y, 0.19)
-        self.square("metal4", x, y, 0.4, net)
+        self.box("metal4", min(x, x_top) - 0.2, y - 0.2, max(x, x_top) + 0.2, y + 0.2, net)
+        self.square("via4", x_top, y, 0.19)
         self.ends.setdefault((net, TRACKS[net][0]), []).append(y)
-        if top == "metal5":
-            self.square("via4", x, y, 0.19)
         self.reserved.append(y)
 
     def build(self):
@@ -291,9 +292,17 @@ class Slice:
 
         self.capacitors(spans[2][1])
 
-        # control rails at the first row that uses each line
+        # The amplifier's switch lines get one rail under each capacitor, at equal distances
+        # from the middle of the pair, so that their edges kick both plates alike.
+        for offset, net in zip((1.0, 1.6, 2.2, 2.8), BALANCED):
+            self.rail(net, self.middle + offset)
+            self.rail(net, self.middle - offset)
+
+        # other control rails at the first row that uses each line
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
+            if net in BALANCED:
+                continue
             for gate_y, low_y, high_y, gates in levels:
                 if net not in gates:
                     continue
@@ -325,11 +334,12 @@ class Slice:
             self.box("metal3", x - 0.1, low, x + 0.1, high, net)
 
     def capacitors(self, top):
-        island_top = top - 2.0
+        island_top = top - 2.3
         mim_top1 = island_top - 0.31 - 0.3 - 0.6 - CAP_SIDE
         mim_top2 = mim_top1 - 5.1
         island_bottom = mim_top2 - 0.6 - 0.3 - 0.31
         x_mim = (PITCH - CAP_SIDE) / 2
+        self.middle = (mim_top1 + mim_top2) / 2 + CAP_SIDE / 2
         for y_mim, plate, x_island, y_island, tm1 in (
                 (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, 2.48, mim_top1 + 0.54, island_top + 0.63)),
                 (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, 5.56, island_bottom - 0.63, mim_top2 + 3.06))):
@@ -340,13 +350,15 @@ class Slice:
             self.square("metal5", x_island, y_island, 0.62, net)
             self.square("topvia1", x_island, y_island, 0.42)
             self.box("topmetal1", tm1[0], tm1[2], tm1[1], tm1[3])
-            self.stack(x_island, y_island, net)
+            self.stack(TRACK[TRACKS[net][0]], y_island, net, x_island)
 
         # bottom plates reach the mux outputs over metal5
         y_bl, y_blb = self.straps
         x = TRACK[6]
         self.stack(x, y_bl, "bl_mx")
-        self.box("metal5", x - 0.15, mim_top1 + CAP_SIDE + 0.3, x + 0.15, y_bl + 0.2, "bl_mx")
+        self.box("metal5", 0.25, y_bl - 0.15, x + 0.2, y_bl + 0.15, "bl_mx")
+        self.box("metal5", 0.25, mim_top1 + 2.0, 0.55, y_bl + 0.15, "bl_mx")
+        self.box("metal5", 0.25, mim_top1 + 2.0, 1.0, mim_top1 + 2.3, "bl_mx")
         x = TRACK[7]
         self.stack(x, y_blb, "blb_mx")
         self.box("metal5", x - 0.2, y_blb - 0.15, 6.15, y_blb + 0.15, "blb_mx")
