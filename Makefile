@@ -4,7 +4,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all rtl venv stimulus layout typ mc signoff test check clean
 
@@ -26,8 +25,8 @@ venv: build/venv/.ready
 stimulus: venv
 	$(PYTHON) -m piste.patterns bench/stimulus
 
-layout:
-	$(KLAYOUT_PYTHON) layout/sense_slice.py
+layout: venv
+	$(PYTHON) layout/sense_slice.py
 
 typ: all
 	signoff sim $(CONFIG) macro_checker macro_inverse macro_pattern --corner tt -j $(JOBS)

@@ -23,7 +23,7 @@ TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
 # devices, top row first
 # a row is a tie ("ptap", "ntap"), a region break ("nwell" or "pwell"), or a list of devices:
 # (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side)
-# the right device of a pair mirrors the left one about the slice centre
+# the two devices of a pair are mirror images about the centre of the slice
 ROWS = [
     "pwell",
     "ptap",
@@ -146,24 +146,20 @@ class Slice:
         self.layout = layout
         self.cell = layout.create_cell("sense_slice")
         self.wires = []
-        self.stubs = []
         self.rails = {}
         self.ends = {}
         self.reserved = []
         self.psd = []
 
-    def box(self, layer, x1, y1, x2, y2, net=None, cell=None):
+    def box(self, layer, x1, y1, x2, y2, net=None):
         x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        (cell or self.cell).shapes(self.layout.layer(*LAYER[layer])).insert(box)
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(box)
         if net is not None:
             self.wires.append((layer, box, net))
 
     def square(self, layer, x, y, side, net=None):
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
-
-    def via1(self, x, y, net):
-        self.square("via1", x, y, 0.19)
 
     def stub(self, x, y, net):
         track = min(TRACKS[net], key=lambda k: abs(TRACK[k] - x))
@@ -201,7 +197,7 @@ class Slice:
         self.square("poly", x_pad, y_gate, 0.30)
         self.square("cont", x_pad, y_gate, 0.16)
         self.box("metal1", x_pad - 0.145, y_gate - 0.16, x_pad + 0.145, y_gate + 0.16)
-        self.via1(x_pad, y_gate, gate)
+        self.square("via1", x_pad, y_gate, 0.19)
         self.stub(x_pad, y_gate, gate)
 
         # a dummy ties source, drain and gate together on metal1
@@ -216,7 +212,7 @@ class Slice:
             target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
             x = x0 + w / 2 if high < low else min(max(target, low), high)
             self.box("metal1", x - 0.145, y_via - 0.145 * (1 if y_via < y_bar else -1), x + 0.145, y_bar)
-            self.via1(x, y_via, net)
+            self.square("via1", x, y_via, 0.19)
             self.stub(x, y_via, net)
 
     def tie(self, y, kind):
@@ -230,7 +226,7 @@ class Slice:
             x += 0.36
         self.box("metal1", 0.0, y - 0.145, PITCH, y + 0.145)
         for track in TRACKS[net]:
-            self.via1(TRACK[track], y, net)
+            self.square("via1", TRACK[track], y, 0.19)
             self.stub(TRACK[track], y, net)
         self.rail(net, y)
 
@@ -292,8 +288,8 @@ class Slice:
 
         self.capacitors(spans[2][1])
 
-        # The amplifier's switch lines get one rail under each capacitor, at equal distances
-        # from the middle of the pair, so that their edges kick both plates alike.
+        # the amplifier's switch lines get one rail under each capacitor, at equal distances
+        # from the middle of the pair, so that their edges kick both plates alike
         for offset, net in zip((1.0, 1.6, 2.2, 2.8), BALANCED):
             self.rail(net, self.middle + offset)
             self.rail(net, self.middle - offset)
@@ -341,15 +337,15 @@ class Slice:
         x_mim = (PITCH - CAP_SIDE) / 2
         self.middle = (mim_top1 + mim_top2) / 2 + CAP_SIDE / 2
         for y_mim, plate, x_island, y_island, tm1 in (
-                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, 2.48, mim_top1 + 0.54, island_top + 0.63)),
-                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, 5.56, island_bottom - 0.63, mim_top2 + 3.06))):
+                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, mim_top1 + 0.54, 2.48, island_top + 0.63)),
+                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, island_bottom - 0.63, 5.56, mim_top2 + 3.06))):
             self.pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, db.DCplxTrans(1, 0, False, x_mim, y_mim))
             self.wires.append(("metal5", db.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + CAP_SIDE + 0.6,
                                                  y_mim + CAP_SIDE + 0.6), plate))
             net = "top1" if plate == "bl_mx" else "top2"
             self.square("metal5", x_island, y_island, 0.62, net)
             self.square("topvia1", x_island, y_island, 0.42)
-            self.box("topmetal1", tm1[0], tm1[2], tm1[1], tm1[3])
+            self.box("topmetal1", *tm1)
             self.stack(TRACK[TRACKS[net][0]], y_island, net, x_island)
 
         # bottom plates reach the mux outputs over metal5
@@ -420,4 +416,5 @@ def main():
     print(f"sense_slice {PITCH} x {piece.height:.2f} um")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -28,7 +28,8 @@ through d_cosim, produces the phases from the clock and the replica.
 ## Results
 
 Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`
-on the design of 2026-12-24. No layout is extracted yet and the model is not built. Each run is
+on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
+The macro benches still simulate the schematic slice, and the model is not built. Each run is
 recorded under `runs/` with the command that made it, and `runs/ci/` holds the table of the whole
 CI run. Rows not met, and every part not built
 yet, are listed in `signoff/pending`.
@@ -57,8 +58,9 @@ yet, are listed in `signoff/pending`.
 | Stock flow routing violations (flow_routed) | 0 | not built, pending |  |  |  |
 | Stock flow setup slack (flow_setup_slack) | at least 0 ns | not built, pending |  |  |  |
 | Stock flow hold slack (flow_hold_slack) | at least 0 ns | not built, pending |  |  |  |
-| Latch-up tie distance (latchup_tie_distance) | at most 20 um | no layout, pending |  |  |  |
-| Spacing beside wide metal (wide_metal_spacing) | 0 violations | no layout, pending |  |  |  |
+| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 5.755 um | tt | layout, three abutted slices | runs/sim/2026-12-24_layout_rules_tt |
+| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/sim/2026-12-24_layout_rules_tt |
+| Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/sim/2026-12-24_slice_read_corners_signoff |
 
 The sense amplifier (`sense_amp`) and the conventional latch it is compared with (`latch_sa`)
 both have a total MOS gate area of 1.61 um2 (1.612 and 1.616 um2, the sum of W x L).
@@ -72,7 +74,39 @@ make check    # build from source, the Python tests, and signoff run on every co
 
 `make mc SEED=7 N=40` compares the auto-zeroed amplifier with the conventional latch at typical
 and records the samples, both sigmas, their ratio and a histogram under `runs/mc/`.
-`make signoff` runs the sign-off alone.
+`make signoff` runs the sign-off alone, and `make layout` draws the sense slice (see Layout).
+
+## Layout
+
+The sense slice is drawn by `layout/sense_slice.py` (`make layout`) with the kit's SG13_dev
+PCells, placed from one table in the script. It writes `build/gds/sense_slice.gds` and
+`build/gds/sense_array.gds`, in which three slices abut for the checks of abutment. The slice is
+6.4 um wide, the pitch of two bitcell columns, and 79.1 um tall. Its rows run from the bitline end
+in this order: write select and write driver, precharge and mux, the amplifier's nMOS rows, its
+pMOS rows, and the data latch. Every source, drain and gate reaches a vertical Metal3 trunk of its
+net through a Metal2 stub, and the control lines and supplies cross the slice on Metal4 rails that
+join the next slice by abutment.
+
+The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both
+ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) are stacked over the
+amplifier, with the isolation row midway between them so that both top plates have trunks of
+about equal length. Each switch line of the amplifier (iso, az, azb, sa_en) has one rail under
+each capacitor at the same distance from the middle of the pair. An edge of these lines then
+kicks both bottom plates alike, because a kick on one plate alone after the auto-zero phase
+reads as an offset. The pMOS of each amplifier inverter is drawn as two parallel 0.8 um devices,
+which LVS merges.
+
+| Ports | Layer | Place |
+|---|---|---|
+| bl0 blb0 bl1 blb1 d | Metal3 | top edge |
+| q | Metal3 | bottom edge |
+| pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en az azb iso sa_en dlat vdd vss | Metal4 | rails across the slice |
+
+`signoff/sense_slice.toml` holds DRC, LVS and the slice_read row of the extracted slice, and
+LVS of the array. LVS compares against `layout/sense_slice.sp`, the blocks of `netlist/` without
+their estimated wire loads, which LVS refuses as ideal capacitors. `python -m piste.layout_rules`
+measures the latch-up tie distance and the spacing beside wide metal on the array, as the bench
+layout_rules of `signoff/piste_sense.toml`.
 
 ## Ports
 
