@@ -16,7 +16,7 @@ def write_case(path, shapes):
     return path
 
 
-def measure(path):
+def load_case(path):
     return layout_rules.load(path)
 
 
@@ -28,7 +28,7 @@ def test_tie_distance_known_answer(tmp_path):
     shapes = [(ACTIV, (0, 0, 1, 1))] + tie(11, 0)
     # an ntap in its well is N+ inside NWell and must not count
     shapes += [(ACTIV, (40, 0, 41, 1)), (NWELL, (39, -1, 42, 2))]
-    layout, top = measure(write_case(tmp_path / "tie.gds", shapes))
+    layout, top = load_case(write_case(tmp_path / "tie.gds", shapes))
     assert layout_rules.latchup_distance(layout, top) == pytest.approx(11.0, abs=0.01)
 
 
@@ -36,7 +36,7 @@ def test_tie_distance_known_answer(tmp_path):
 def test_tie_distance_takes_the_farthest_in_either_order(tmp_path, order):
     near, far = (ACTIV, (-4, 0, -3, 1)), (ACTIV, (-1, 10, 0, 11))
     shapes = [near, far][::order] + tie(-1, 0)
-    layout, top = measure(write_case(tmp_path / "order.gds", shapes))
+    layout, top = load_case(write_case(tmp_path / "order.gds", shapes))
     assert layout_rules.latchup_distance(layout, top) == pytest.approx(10.0, abs=0.01)
 
 
@@ -48,14 +48,14 @@ def test_tie_distance_takes_the_farthest_in_either_order(tmp_path, order):
 ])
 def test_wide_metal2_space(tmp_path, space, run, width, expected):
     shapes = [(METAL["Metal2"], (0, 0, width, run)), (METAL["Metal2"], (width + space, 0, width + space + 0.2, run))]
-    layout, top = measure(write_case(tmp_path / "metal2.gds", shapes))
+    layout, top = load_case(write_case(tmp_path / "metal2.gds", shapes))
     assert layout_rules.wide_space_violations(layout, top) == expected
 
 
 def test_wide_metal1_and_very_wide_metal3(tmp_path):
     shapes = [(METAL["Metal1"], (0, 0, 0.35, 2)), (METAL["Metal1"], (0.55, 0, 0.75, 2))]
     shapes += [(METAL["Metal3"], (0, 10, 10.5, 22)), (METAL["Metal3"], (11.0, 10, 11.5, 22))]
-    layout, top = measure(write_case(tmp_path / "mixed.gds", shapes))
+    layout, top = load_case(write_case(tmp_path / "mixed.gds", shapes))
     assert layout_rules.wide_space_violations(layout, top) == 2
 
 
@@ -72,6 +72,6 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_layout_without_tie_fails(tmp_path):
-    layout, top = measure(write_case(tmp_path / "untied.gds", [(ACTIV, (0, 0, 1, 1))]))
+    layout, top = load_case(write_case(tmp_path / "untied.gds", [(ACTIV, (0, 0, 1, 1))]))
     with pytest.raises(LayoutError, match="no substrate tie"):
         layout_rules.latchup_distance(layout, top)
