@@ -91,9 +91,9 @@ The amplifier is mirror-symmetric about the centre of the slice, with shorted du
 ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) are stacked over the
 amplifier, with the isolation row midway between them so that both top plates have trunks of
 about equal length. Each switch line of the amplifier (iso, az, azb, sa_en) has one rail under
-each capacitor at the same distance from the middle of the pair. An edge of these lines then
-kicks both bottom plates alike, because a kick on one plate alone after the auto-zero phase
-reads as an offset. The pMOS of each amplifier inverter is drawn as two parallel 0.8 um devices,
+each capacitor at the same distance from the middle of the pair, so that an edge of these lines
+kicks both bottom plates alike. A kick on one plate alone after the auto-zero phase would read as
+an offset. The pMOS of each amplifier inverter is drawn as two parallel 0.8 um devices,
 which LVS merges.
 
 | Ports | Layer | Place |
