@@ -30,7 +30,7 @@ xff7 capture7 capture_n7 clk q7 rst_n vddd 0 sg13g2_dfrbp_1
 
 * The macro runs at the default tolerance and a 50 ps step ceiling, which moved access time by
 * under 0.03 ns and read energy by under 0.3% against reltol=1e-4 and 20 ps, at a third of the time.
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .tran 50p {stop_time} uic
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vvdda) v(vdda)
 + v(xdut.sa_en) v(xdut.pre_n) v(xdut.rwl) v(xdut.az)

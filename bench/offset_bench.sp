@@ -84,8 +84,8 @@ bcell bl0 0 i={0.03u*span}*max(-v(unit),0)*0.5*(1+tanh((v(rwl)-{vdd}/2)/0.03))
 
 .control
 save v(vdd) v(q) v(sa_en) v(iso) v(az) v(rwl) v(xs.bl_mx) v(xs.blb_mx) v(xs.sa_out) v(xs.sa_outb)
-set lo = -1
-set hi = 1
+set lo = 0
+set hi = 0
 set have_lo = 0
 set have_hi = 0
 set split_lo = 0
@@ -95,12 +95,14 @@ set step = 0
 set pregain = none
 set mid = 0
 
-* The split at sa_en is linear in the bench current. The first trial (level 0) and the second
-* (level 0.5 towards the other decision) give its offset and scale, from which the search range
-* becomes plus and minus span mV of split at sa_en. Bisection then halves it, each trial from
-* a fresh operating point; tran starts a new plot, so the loop state is kept in shell
-* variables. It stops once two trials of opposite decision lie at most 0.25 mV apart in the
-* split seen at sa_en, or after 14 trials.
+* The split at sa_en is linear in the bench current. Trial 0 runs at level 0 and trial 1 at
+* 0.1 towards the other decision, about 4 mV of split at tt, which brackets most samples of
+* the auto-zeroed amplifier at once. While no bracket is found the reach from level 0 grows
+* fourfold, up to plus and minus span mV of split, and once the two closest trials of
+* opposite decision lie within twice the reach the search bisects. Each trial starts from a
+* fresh operating point; tran starts a new plot, so the loop state is kept in shell
+* variables. The search stops once two trials of opposite decision lie at most 0.25 mV apart
+* in the split seen at sa_en, or after 14 trials.
 while $gap gt 0.25
   if $step ge 14
     break
@@ -138,14 +140,12 @@ while $gap gt 0.25
     let scale = (split_sa - $s0)/$mid
     let lo_range = (-span_mv/1000 - $s0)/scale
     let hi_range = (span_mv/1000 - $s0)/scale
-    set scale_mv = $&scale
-    if $have_lo eq 0
-      set lo = $&lo_range
-    end
-    if $have_hi eq 0
-      set hi = $&hi_range
-    end
+    let first_reach = abs($mid)
+    set lo_range = $&lo_range
+    set hi_range = $&hi_range
+    set reach = $&first_reach
   end
+
   if decision gt half
     set hi = $mid
     set split_hi = $&split_sa
@@ -161,15 +161,59 @@ while $gap gt 0.25
       set gap = $&gapv
     end
   end
+
   if $step eq 0
     if decision gt half
-      set mid = -0.5
+      set mid = -0.1
     else
-      set mid = 0.5
+      set mid = 0.1
     end
-  else
-    let middle = ($lo + $hi)/2
-    set mid = $&middle
+  end
+  if $step ge 1
+    set chosen = 0
+    while $chosen eq 0
+      let below = max(-$reach, $lo_range)
+      let above = min($reach, $hi_range)
+      let slack = 0.01*$reach
+      set chosen = 1
+      let wide = 1
+      if $have_lo eq 1
+        if $have_hi eq 1
+          let wide = ($hi - $lo) gt 2.001*$reach
+        end
+      end
+      if wide eq 0
+        let middle = ($lo + $hi)/2
+        set mid = $&middle
+      else
+        let past_hi = 0
+        let past_lo = 0
+        let low_known = 0
+        if $have_hi eq 1
+          let past_hi = $hi le below + slack
+        end
+        if $have_lo eq 1
+          let past_lo = $lo ge above - slack
+          let low_known = $lo ge below - slack
+        end
+        let beyond = $reach gt max(abs($lo_range), abs($hi_range))
+        if past_hi + past_lo gt 0
+          let wider = 4*$reach
+          set reach = $&wider
+          set chosen = 0
+          if beyond gt 0
+            set chosen = 1
+            set step = 13
+          end
+        else
+          if low_known eq 0
+            set mid = $&below
+          else
+            set mid = $&above
+          end
+        end
+      end
+    end
   end
   let next = $step + 1
   set step = $&next
@@ -185,6 +229,6 @@ if $gap le 0.25
   let offset = 500*($split_lo + $split_hi)
   echo "offset_mv = $&offset"
 else
-  echo "no offset: the bisection ended $gap mV wide after $step trials"
+  echo "no offset: the search ended $gap mV wide after $step trials"
 end
 .endc

@@ -138,18 +138,20 @@ xazb1 az_off azb_n vdd vss inv wn=0.3u wp=0.6u
 xazb2 azb_n azb vdd vss inv wn=1u wp=2u $ follows az within a gate, 16 fF
 
 * isolation, opened by the latch request once az is seen off, closed after sa_en falls
+* The pull-down waits for sa_en, so the cross-coupling switches close while the coupling
+* capacitors still hold the inputs. The channel charge that iso leaves on the inputs then
+* meets a latch that has already started from the auto-zeroed state, instead of a pair that
+* amplifies it for the time sa_en takes to rise.
 xish az_low rbl_done wl_req done lat_req sa_en iso_cmd iso_keep vdd vss phase_iso_hold
 xisc iso_keep iso_cmd vdd vss inv wn=1u wp=1.5u
 xisp iso iso_cmd vb_iso vb_iso sg13_lv_pmos w=2.5u l=0.13u $ iso rises ahead of az in the low phase
-xisn iso iso_cmd vss vss sg13_lv_nmos w=2.5u l=0.13u $ opens iso in about 60 ps at ss
+xisn iso iso_cmd isn_m vss sg13_lv_nmos w=3u l=0.13u $ wider than alone, it is stacked
+xisf isn_m sa_en vss vss sg13_lv_nmos w=3u l=0.13u $ iso falls as sa_en passes a threshold
 xbiso iso_cmd iso vb_iso vdd vss phase_bootstrap cw=2.8u cl=2.8u
 
 * latch enable, armed by the isolation command and held until dlat is seen low
-* The second pmos takes the far end of iso on its gate, so sa_en cannot rise until iso has
-* fallen below vdd by a threshold.
 xsaa wl_req lat_req dlat iso_cmd sa_arm_n vdd vss phase_oai31 wn=1u wp=1u
-xsap1 sa_m sa_arm_n vb_sa vb_sa sg13_lv_pmos w=4u l=0.13u $ sa_en within about 80 ps of iso at ss
-xsap2 sa_en iso sa_m vb_sa sg13_lv_pmos w=4u l=0.13u $ sa_en within about 80 ps of iso at ss
+xsap sa_en sa_arm_n vb_sa vb_sa sg13_lv_pmos w=4u l=0.13u $ sa_en leads the fall of iso
 xsan sa_en sa_arm_n vss vss sg13_lv_nmos w=1.5u l=0.13u $ falls after dlat, holds low in the low phase
 xbsa sa_arm_n sa_en vb_sa vdd vss phase_bootstrap cw=2.8u cl=2.8u wpre=4u
 
