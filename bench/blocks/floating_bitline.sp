@@ -39,14 +39,16 @@ xc1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl
 + v(xc0.xr15.q)=0 v(xc0.xr15.qb)={vdd} v(xc1.xr15.q)=0 v(xc1.xr15.qb)={vdd}
 
 * sequencer outputs
-* Clock edges at 3, 8, 8 + tlow and 13 + tlow ns, each request 0.6 ns later through the
-* sequencer's own kit buffers: a read of row 1, the stop, then a read of row 0.
-vazr azr_src 0 pwl(0 {vddd} 3.6n {vddd} 3.66n 0 8.6n 0 8.66n {vddd}
-+ {8.6n+tlow} {vddd} {8.66n+tlow} 0 {13.6n+tlow} 0 {13.66n+tlow} {vddd})
-vwlr wlr_src 0 pwl(0 0 3.6n 0 3.66n {vddd} 8.6n {vddd} 8.66n 0
-+ {8.6n+tlow} 0 {8.66n+tlow} {vddd} {13.6n+tlow} {vddd} {13.66n+tlow} 0)
+* Requests 0.6 ns after the clock edges and through the sequencer's own kit buffers: a read
+* of row 1 at 5 ns, the stop from 10 ns, and a read of row 0 at 10 ns + tlow. Every instant
+* that a measure names stays a short decimal, because ngspice passes times between measures
+* as text with six or seven digits, which at 100 us is no finer than 1 ns.
+vazr azr_src 0 pwl(0 {vddd} 5n {vddd} 5.06n 0 10n 0 10.06n {vddd}
++ {10n+tlow} {vddd} {10.06n+tlow} 0 {15n+tlow} 0 {15.06n+tlow} {vddd})
+vwlr wlr_src 0 pwl(0 0 5n 0 5.06n {vddd} 10n {vddd} 10.06n 0
++ {10n+tlow} 0 {10.06n+tlow} {vddd} {15n+tlow} {vddd} {15.06n+tlow} 0)
 vprr prr_src 0 pwl(0 {vddd} 1.6n {vddd} 1.66n 0)
-va1 a1_src 0 pwl(0 {vddd} {8.6n+tlow} {vddd} {8.66n+tlow} 0)
+va1 a1_src 0 pwl(0 {vddd} {10n+tlow} {vddd} {10.06n+tlow} 0)
 vlow low 0 0
 rsrc0 azr_src azr 500
 rsrc1 wlr_src wlr 500
@@ -122,6 +124,8 @@ while $bisections lt 9
       break
     end
     let middle = sqrt($lo_us*$hi_us)
+    let unit = 10^(floor(log10(middle)) - 2)
+    let middle = floor(middle/unit + 0.5)*unit
     set trial_us = $&middle
     let next = $bisections + 1
     set bisections = $&next
@@ -130,15 +134,15 @@ while $bisections lt 9
   let low_s = $trial_us*1e-6
   alterparam tlow = $&low_s
   reset
-  let stop_s = low_s + 16e-9
+  let stop_s = low_s + 18e-9
   let ceiling = min(5e-9, max(50e-12, low_s/200))
   tran 50p $&stop_s 0 $&ceiling
 
   * the read after the stop
   let half = v(vdd)[0]/2
-  let t_rise = 8.6e-9 + low_s
-  let t_fall = 13.6e-9 + low_s
-  let t_end = 15.6e-9 + low_s
+  let t_rise = 10e-9 + low_s
+  let t_fall = 15e-9 + low_s
+  let t_end = 17e-9 + low_s
   let split = v(xs.bl_mx) - v(xs.blb_mx)
   meas tran q_before find v(q) at=$&t_rise
   meas tran q_after find v(q) at=$&t_end
@@ -150,15 +154,13 @@ while $bisections lt 9
   meas tran done_peak max v(rbl_done) from=$&t_rise to=$&t_fall
   let split_sa = 0
   if sa_peak gt half
-    meas tran t_sa when v(sa_en)=$&half rise=1 td=$&t_rise
-    meas tran split_at_sa find split at=t_sa
+    meas tran split_at_sa find split when v(sa_en)=$&half rise=1 td=$&t_rise
     let split_sa = split_at_sa
   end
   let rbl_delay = 0
   if done_peak gt half
-    meas tran t_rwl when v(rwl)=$&half rise=1 td=$&t_rise
-    meas tran t_done when v(rbl_done)=$&half rise=1 td=$&t_rise
-    let rbl_delay = 1e12*(t_done - t_rwl)
+    meas tran replica trig v(rwl) val=$&half rise=1 td=$&t_rise targ v(rbl_done) val=$&half rise=1 td=$&t_rise
+    let rbl_delay = 1e12*replica
   end
   let droop = 1000*(v(vdd)[0] - bl_stop)
   let split_mv = 1000*split_sa
