@@ -17,8 +17,8 @@ vdig vddd 0 {vddd}
 .options reltol=1e-3 noopiter klu
 
 * worst pattern
-* Row 0 of column 0 holds the 1 that is read after the stop, so bl0 must stay high, and the
-* other 15 cells of both columns hold 0 on bl and leak it. Row 1 holds the 0 read before.
+* Row 0 of column 0 holds the 1 that is read after the stop, so bl0 must stay high, and every
+* other cell of both columns holds 0 on bl and leaks it. Row 1 holds the 0 read before.
 xc0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 column
 xc1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 column
 .ic v(xc0.xr0.q)={vdd} v(xc0.xr0.qb)=0 v(xc1.xr0.q)=0 v(xc1.xr0.qb)={vdd}
