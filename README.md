@@ -29,9 +29,11 @@ through d_cosim, produces the phases from the clock and the replica.
 
 Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`
 on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
-The macro benches still simulate the schematic slice, and the model is not built. Each run is
-recorded under `runs/` with the command that made it, and `runs/ci/` holds the table of the whole
-CI run. Rows not met, and every part not built
+The macro benches still simulate the schematic slice, and the model is not built. The offset
+rows and the access at ss were run after the change that lets `iso` fall only once `sa_en`
+has risen. The other read rows, read energy and the auto-zero rows name runs made before it,
+which the whole CI run repeats. Each run is recorded under `runs/` with the command that made
+it, and `runs/ci/` holds the table of the whole CI run. Rows not met, and every part not built
 yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
@@ -39,14 +41,14 @@ yet, are listed in `signoff/pending`.
 | Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/sim/2026-12-24_macro_pattern_tt |
 | Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_checker_{tt,ss,ff,sf,fs} |
 | Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_inverse_{tt,ss,ff,sf,fs} |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.67 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 617 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.57 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_phase_order |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 555 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_phase_order |
 | Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/sim/2026-12-24_macro_checker_tt |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 8.04 mV (5.59 to 8.04 mV over the five corners), pending | ff | schematic | runs/ci/2026-12-24_ci_run |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 6.89 mV, pending | tt | schematic | runs/mc/seed0_n40 |
-| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.65 mV | tt | schematic | runs/mc/seed0_n40 |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.71, pending | tt | schematic | runs/mc/seed0_n40 |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 8.04 mV | ff | schematic | runs/ci/2026-12-24_ci_run |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.96 mV (2.65 to 3.96 mV over the five corners) | sf | schematic | runs/offset/attempt5_phase_order |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.81 mV | tt | schematic | runs/offset/attempt5_phase_order |
+| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.84 mV | tt | schematic | runs/offset/attempt5_phase_order |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.29 | tt | schematic | runs/offset/attempt5_phase_order |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.96 mV, missed at sf (2.65 to 2.95 mV elsewhere) | sf | schematic | runs/offset/attempt5_phase_order |
 | Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.66 mV | ss, -40 C | schematic | runs/sim/2026-12-24_az_settle_ss_m40 |
 | Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.034 mV | ss | schematic | runs/sim/2026-12-24_az_settle_{tt,ss,ff,sf,fs} |
 | Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/sim/2026-12-24_az_loop_{tt,ss,ff,sf,fs} |
@@ -112,7 +114,7 @@ layout_rules of `signoff/piste_sense.toml`.
 
 | Port | Direction | Description |
 |---|---|---|
-| CLK | input | 100 MHz clock, 50% duty cycle |
+| CLK | input | 100 MHz clock, 50% duty cycle, may be held low or high (see Stopped clock) |
 | RST_N | input | asynchronous reset of the sequencer, active low |
 | CE, WE | input | access and write enables, sampled at the rising clock edge |
 | A[4:0] | input | address, A[4:1] selects the row and A[0] the column of each pair |
@@ -125,6 +127,27 @@ layout_rules of `signoff/piste_sense.toml`.
 
 The benches run with RCNT = 0 (two replica cells) and load every Q with 10 fF of wire and a kit
 flip-flop D pin.
+
+## Stopped clock
+
+While the clock is low the bitlines float at VDDA, equalised and tied to BL_MX and BLB_MX, and
+every cell that stores 0 on a line leaks it away. At 125 C the lines of a slice reach a floor near
+ground (fs) or near 0.25 V (ff) within about 10 us. The first read after such a stop is still
+correct, because the cell that stores 1 charges its own bitline while the other stays low, but
+its split at SA_EN falls to 72 mV at fs and the stored 1 dips by 354 mV while it is read. After
+3 us the split is still 138 mV and the dip 31 mV. The first cycle after the clock has been held
+low for more than 3 us must therefore be idle, so that precharge restores the bitlines before
+the next access. With the clock low the sixteen inverters of the eight slices stay biased at
+their trip points, and with it high the macro draws only leakage. These runs were made before
+the change of phase order, which does not touch precharge or the bitlines.
+
+| Figure at 125 C, schematic, no mismatch | fs, 1.08 V | ff, 1.32 V | Run |
+|---|---|---|---|
+| Clock-low time after which a read fails | none up to 100 us | none up to 100 us | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
+| Least split at SA_EN in the first read after a stop | 72 mV | 323 mV | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
+| Dip of the stored 1 in that read | 354 mV | 226 mV | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
+| IDDA, clock held low | 238 uA | 674 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
+| IDDA, clock held high | 0.84 uA | 5.3 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
 
 ## Tools
 
