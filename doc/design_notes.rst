@@ -153,3 +153,29 @@ state with the capacitors still on its inputs, and the channel charges of the tw
 meet at the same moment. Over the same five samples of the inverter pair alone the offset fell
 from between -8.1 and 16.8 mV to between -1.4 and 0.1 mV
 (``runs/offset/2026-12-24_phase_order_experiment``).
+After the change 40 samples give 2.81 mV at tt, 2.65 mV at ss, 2.95 mV at ff, 3.96 mV at sf and
+2.70 mV at fs, and the conventional latch 9.84 mV at tt, a ratio of 0.29
+(``runs/offset/attempt5_phase_order``). The checkerboard read at ss still has no error, and its
+access fell from 3.67 to 3.57 ns because ``sa_en`` no longer waits for ``iso``
+(``runs/sim/2026-12-24_macro_checker_ss_phase_order``).
+
+Offset bench current five times its scale
+-----------------------------------------
+The bench current that stands in for the cell was sized at 0.15 uA per mV of span, which gave
+about five times the intended split at level 1 at tt, so the bisection spent its first steps far
+outside the amplifier's spread. It is now 0.03 uA per mV, and the search measures the true scale
+from its first two trials and starts from a bracket of about 4 mV, widened fourfold until it
+holds the threshold. A sample takes 7 trials on average instead of 10, with results within
+0.12 mV of the longer search (``runs/sim/2026-12-24_offset_search_tt``).
+
+Drawn slice loads its own amplifier
+-----------------------------------
+The first drawn slice passes DRC, LVS and slice_read at every corner, but its extraction put
+3.4 fF between each inverter's input and its own output, where the schematic estimate had 0.6 fF
+to ground. With the inverter's gain near 26 this Miller capacitance cut the pre-gain at tt from
+4.5 to 1.46. The outputs also couple unequally to switching lines (1.65 fF from ``sa_out`` to
+``sa_en``, 2.49 fF from ``sa_outb`` to ``dlat``) and 3.1 fF each to the data latch's inner nodes,
+which gave an offset of 8.5 mV without mismatch against 0.48 mV for the schematic
+(``runs/sim/2026-12-24_offset_tt_extracted_slice``). The extraction is therefore not yet used by
+the macro, and the trunks of each inverter's input and output are to be separated and shielded.
+

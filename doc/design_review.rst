@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before and during the first cut. The table keeps each failing case
 that held, its severity, the fix taken, and the run that covers it with its result so far. R1 to
-R10 come from the first review, S1 and S2 from the second. Every result below comes from the
+R10 come from the first review, S1 and S2 from the second, T1 to T5 from a review of the first
+cut's results, and U1 onwards from the review of the changed phase order (``iso`` falling after
+``sa_en``). Every result below comes from the
 schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on the design of
 2026-12-24 unless stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and
 ``runs/ci``. "Not run" means exactly that.
@@ -122,3 +124,53 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
      - ``az``, end of the auto-zero phase: 1.371 V in ``macro_checker --corner tt`` and 1.389 V
        in ``offset --corner tt``, 1.256 V and 1.269 V at ss. The settling bench's boost is held
        by the row az_boost_one_slice.
+   * - T1
+     - The pre-gain at ISO fall is 3.4 to 3.9, set by the time the pair has to integrate the
+       bitline ramp, and the pair's trip mismatch returns at cross-coupling. The offset sigma was
+       5.6 to 8.0 mV over the corners, and the amplifier only about 18% better than a
+       conventional latch of equal gate area.
+     - blocks offset_sigma and the ratio goal
+     - A split by device group found the inverter pair (6.1 mV) and the cross-coupling switches
+       (4.2 mV) dominant, with the offset following the trip mismatch as 0.87 times it. The
+       cause was the 150 to 200 ps during which both inputs floated with the isolation
+       switches' charge before ``sa_en`` rose. ``iso`` now falls only after ``sa_en`` has
+       passed a threshold, so the latch starts from the auto-zeroed state.
+     - ``offset_split --corner tt --samples 16`` (``runs/offset/2026-12-24_split_tt``).
+       ``offset --samples 40`` after the change: 2.65 mV (ss) to 3.96 mV (sf), 2.81 mV at tt
+       against 9.84 mV for the latch, a ratio of 0.29 (``runs/offset/attempt5_phase_order``).
+       ``macro_checker --corner ss``: no error, access 3.57 ns.
+   * - T2
+     - The bisection spanned plus and minus 20 mV, about 2.5 sigma of the amplifier and 2 sigma
+       of the latch, so a sample beyond it printed no offset and failed the whole run.
+     - blocks offset_sigma (a void run)
+     - The search range is plus and minus 60 mV for the amplifier and 80 mV for the latch, over
+       6 sigma of each, with a first bracket of about 4 mV (tt) widened fourfold until found.
+       The current of the bench was five times too large for its nominal scale, which the
+       search now measures.
+     - ``offset --samples 40`` at every corner: every sample bracketed within 0.25 mV in 7 to 10
+       trials, largest offset 10.2 mV (sf). Latch at tt: largest 24.1 mV, 7 to 12 trials.
+   * - T3
+     - SA_EN fires with 617 mV (ss) to 830 mV (ff) on the mux outputs, and eight replica cells
+       in place of two moved access at ss only from 3.67 to 3.50 ns, so the replica does not set
+       SA_EN and RCNT cannot trade margin for speed.
+     - cost and quality (access margin 8% at ss)
+     - Still open. The split of the access time (``replica_timing``) shows where the time goes,
+       and the fix stands in the list of open items.
+     - See the access breakdown in the design notes.
+   * - T4
+     - Auto-zero runs for the whole clock-low half, so a clock held low keeps the sixteen
+       inverters biased and the bitlines floating, with no figure stated.
+     - risks the read rows after a stop, cost
+     - Measured and stated in the README: the first cycle after more than 3 us with the clock
+       low must be idle.
+     - ``floating_bitline --corner fs`` and ``--corner ff --at temp=125``: every read correct
+       after stops up to 100 us, least split 72 mV at fs, stored 1 dipping 354 mV.
+       ``standby_current``: 238 uA (fs) and 674 uA (ff) held low, 0.84 and 5.3 uA held high.
+   * - T5
+     - The whole CI took 4889 s on 8 cores, with the offset runs three quarters of the CPU and
+       one checkerboard run at ss 1452 s.
+     - cost and quality, a time-out fails rows
+     - KLU in the macro and offset decks, and 7 offset trials per sample instead of 10.
+     - ``macro_checker --corner ss``: identical figures with KLU, 1051 s of CPU against 1254 s
+       without it, side by side on a loaded machine. Offset samples: about 50 s each instead of
+       100 s. The whole CI time is in ``runs/ci``.
