@@ -138,16 +138,17 @@ xazb1 az_off azb_n vdd vss inv wn=0.3u wp=0.6u
 xazb2 azb_n azb vdd vss inv wn=1u wp=2u $ follows az within a gate, 16 fF
 
 * isolation, opened by the latch request once az is seen off, closed after sa_en falls
-* The pull-down waits for sa_en, so the cross-coupling switches close while the coupling
+* The driver waits for sa_en seen high, so the cross-coupling switches close while the coupling
 * capacitors still hold the inputs. The channel charge that iso leaves on the inputs then
 * meets a latch that has already started from the auto-zeroed state, instead of a pair that
-* amplifies it for the time sa_en takes to rise.
+* amplifies it for the time sa_en takes to rise. iso stays driven while it waits, so the edge
+* of iso_cmd cannot lift the boosted line.
 xish az_low rbl_done wl_req done lat_req sa_en iso_cmd iso_keep vdd vss phase_iso_hold
 xisc iso_keep iso_cmd vdd vss inv wn=1u wp=1.5u
-xisp iso iso_cmd vb_iso vb_iso sg13_lv_pmos w=2.5u l=0.13u $ iso rises ahead of az in the low phase
-xisn iso iso_cmd isn_m vss sg13_lv_nmos w=3u l=0.13u $ wider than alone, it is stacked
-xisf isn_m sa_en vss vss sg13_lv_nmos w=3u l=0.13u $ iso falls as sa_en passes a threshold
-xbiso iso_cmd iso vb_iso vdd vss phase_bootstrap cw=2.8u cl=2.8u
+xisg iso_keep sa_low iso_off vdd vss nor2 wn=0.5u wp=1.6u
+xisp iso iso_off vb_iso vb_iso sg13_lv_pmos w=2.5u l=0.13u $ iso rises ahead of az in the low phase
+xisn iso iso_off vss vss sg13_lv_nmos w=2.5u l=0.13u $ opens iso in about 60 ps at ss
+xbiso iso_off iso vb_iso vdd vss phase_bootstrap cw=2.8u cl=2.8u
 
 * latch enable, armed by the isolation command and held until dlat is seen low
 xsaa wl_req lat_req dlat iso_cmd sa_arm_n vdd vss phase_oai31 wn=1u wp=1u

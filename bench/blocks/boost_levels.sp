@@ -91,7 +91,7 @@ xrep rwl rpre_n 0 vdd rbl rbl_flag vdd 0 replica_column
 .ic v(done)=0 v(xpd.vb_az)={vdd} v(xpd.vb_iso)={vdd} v(xpd.vb_sa)={vdd}
 
 .control
-save vdd clk az iso sa_en eq_n mux0_n mux1_n rbl_done xpd.az_off xpd.iso_cmd xpd.sa_arm_n xpd.sa_m
+save vdd clk az iso sa_en eq_n mux0_n mux1_n rbl_done xpd.az_off xpd.iso_cmd xpd.sa_arm_n xpd.iso_off
 + xpd.iso_keep xpd.vb_az xpd.vb_iso xpd.vb_sa
 + xpd.xbaz.bst xpd.xbaz.bst_n xpd.xbaz.gate xpd.xbaz.bp xpd.xbaz.line_n
 + xpd.xbiso.bst xpd.xbiso.bst_n xpd.xbiso.gate xpd.xbiso.bp xpd.xbiso.line_n
@@ -138,11 +138,11 @@ let pair5 = vecmax(abs(v(az) - v(xpd.az_off)))
 if pair5 > vgs_max
   let vgs_max = pair5
 end
-let pair6 = vecmax(abs(v(xpd.vb_iso) - v(xpd.iso_cmd)))
+let pair6 = vecmax(abs(v(xpd.vb_iso) - v(xpd.iso_off)))
 if pair6 > vgs_max
   let vgs_max = pair6
 end
-let pair7 = vecmax(abs(v(iso) - v(xpd.iso_cmd)))
+let pair7 = vecmax(abs(v(iso) - v(xpd.iso_off)))
 if pair7 > vgs_max
   let vgs_max = pair7
 end
@@ -150,21 +150,13 @@ let pair8 = vecmax(abs(v(xpd.vb_sa) - v(xpd.sa_arm_n)))
 if pair8 > vgs_max
   let vgs_max = pair8
 end
-let pair9 = vecmax(abs(v(xpd.sa_m) - v(xpd.sa_arm_n)))
+let pair9 = vecmax(abs(v(xpd.vb_sa) - v(sa_en)))
 if pair9 > vgs_max
   let vgs_max = pair9
 end
 let pair10 = vecmax(abs(v(sa_en) - v(xpd.sa_arm_n)))
 if pair10 > vgs_max
   let vgs_max = pair10
-end
-let pair11 = vecmax(abs(v(xpd.sa_m) - v(iso)))
-if pair11 > vgs_max
-  let vgs_max = pair11
-end
-let pair12 = vecmax(abs(v(sa_en) - v(iso)))
-if pair12 > vgs_max
-  let vgs_max = pair12
 end
 let pair13 = vecmax(abs(v(sa_en) - v(xpd.iso_keep)))
 if pair13 > vgs_max
