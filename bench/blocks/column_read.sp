@@ -1,6 +1,9 @@
 column read through the row decoder, full array
 .include ../../netlist/row_decoder.sp
 .include ../../netlist/array.sp
+.include ../../netlist/sense_slice.sp
+
+.param vb={vdd+0.17}
 
 vsup vdd 0 {vdd}
 
@@ -49,131 +52,59 @@ xarr
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 array
 
-* slice loads: precharge, equaliser, 2:1 mux and coupling capacitors
-xpa0 bl0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb0 blb0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq0 bl0 eq_n blb0 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa1 bl1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb1 blb1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq1 bl1 eq_n blb1 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma0 bl0 mux0_n blmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb0 blb0 mux0_n blbmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma1 bl1 mux1_n blmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb1 blb1 mux1_n blbmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma0 blmx0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb0 blbmx0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm0 blmx0 eq_n blbmx0 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca0 0 blmx0 cap_cmim w=3.6u l=3.6u
-xcb0 0 blbmx0 cap_cmim w=3.6u l=3.6u
-xpa2 bl2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb2 blb2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq2 bl2 eq_n blb2 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa3 bl3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb3 blb3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq3 bl3 eq_n blb3 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma2 bl2 mux0_n blmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb2 blb2 mux0_n blbmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma3 bl3 mux1_n blmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb3 blb3 mux1_n blbmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma1 blmx1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb1 blbmx1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm1 blmx1 eq_n blbmx1 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca1 0 blmx1 cap_cmim w=3.6u l=3.6u
-xcb1 0 blbmx1 cap_cmim w=3.6u l=3.6u
-xpa4 bl4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb4 blb4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq4 bl4 eq_n blb4 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa5 bl5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb5 blb5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq5 bl5 eq_n blb5 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma4 bl4 mux0_n blmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb4 blb4 mux0_n blbmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma5 bl5 mux1_n blmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb5 blb5 mux1_n blbmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma2 blmx2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb2 blbmx2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm2 blmx2 eq_n blbmx2 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca2 0 blmx2 cap_cmim w=3.6u l=3.6u
-xcb2 0 blbmx2 cap_cmim w=3.6u l=3.6u
-xpa6 bl6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb6 blb6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq6 bl6 eq_n blb6 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa7 bl7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb7 blb7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq7 bl7 eq_n blb7 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma6 bl6 mux0_n blmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb6 blb6 mux0_n blbmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma7 bl7 mux1_n blmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb7 blb7 mux1_n blbmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma3 blmx3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb3 blbmx3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm3 blmx3 eq_n blbmx3 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca3 0 blmx3 cap_cmim w=3.6u l=3.6u
-xcb3 0 blbmx3 cap_cmim w=3.6u l=3.6u
-xpa8 bl8 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb8 blb8 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq8 bl8 eq_n blb8 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa9 bl9 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb9 blb9 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq9 bl9 eq_n blb9 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma8 bl8 mux0_n blmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb8 blb8 mux0_n blbmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma9 bl9 mux1_n blmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb9 blb9 mux1_n blbmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma4 blmx4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb4 blbmx4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm4 blmx4 eq_n blbmx4 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca4 0 blmx4 cap_cmim w=3.6u l=3.6u
-xcb4 0 blbmx4 cap_cmim w=3.6u l=3.6u
-xpa10 bl10 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb10 blb10 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq10 bl10 eq_n blb10 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa11 bl11 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb11 blb11 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq11 bl11 eq_n blb11 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma10 bl10 mux0_n blmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb10 blb10 mux0_n blbmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma11 bl11 mux1_n blmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb11 blb11 mux1_n blbmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma5 blmx5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb5 blbmx5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm5 blmx5 eq_n blbmx5 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca5 0 blmx5 cap_cmim w=3.6u l=3.6u
-xcb5 0 blbmx5 cap_cmim w=3.6u l=3.6u
-xpa12 bl12 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb12 blb12 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq12 bl12 eq_n blb12 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa13 bl13 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb13 blb13 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq13 bl13 eq_n blb13 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma12 bl12 mux0_n blmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb12 blb12 mux0_n blbmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma13 bl13 mux1_n blmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb13 blb13 mux1_n blbmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma6 blmx6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb6 blbmx6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm6 blmx6 eq_n blbmx6 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca6 0 blmx6 cap_cmim w=3.6u l=3.6u
-xcb6 0 blbmx6 cap_cmim w=3.6u l=3.6u
-xpa14 bl14 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb14 blb14 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq14 bl14 eq_n blb14 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa15 bl15 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb15 blb15 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq15 bl15 eq_n blb15 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma14 bl14 mux0_n blmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb14 blb14 mux0_n blbmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma15 bl15 mux1_n blmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb15 blb15 mux1_n blbmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma7 blmx7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb7 blbmx7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm7 blmx7 eq_n blbmx7 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca7 0 blmx7 cap_cmim w=3.6u l=3.6u
-xcb7 0 blbmx7 cap_cmim w=3.6u l=3.6u
+* Amplifier lines of a read: az falls after the precharge release, iso stays on and sa_en
+* off through the measured window, and nothing is written. az and iso sit about as far
+* above vdd as the phase driver boosts them.
+vaz az_src 0 pwl(0 {vb} 1.0n {vb} 1.06n 0 2.7n 0 2.76n {vb} 4.0n {vb} 4.06n 0 5.7n 0 5.76n {vb})
+raz az_src az 1k
+vazb azb_src 0 pwl(0 0 1.0n 0 1.06n {vdd} 2.7n {vdd} 2.76n 0 4.0n 0 4.06n {vdd} 5.7n {vdd} 5.76n 0)
+razb azb_src azb 1k
+viso iso_src 0 {vb}
+riso iso_src iso 1k
+vlow low_src 0 0
+rsaen low_src sa_en 1k
+rdlat low_src dlat 1k
+rwr low_src wr_en 1k
+rws0 low_src wsel0 1k
+rws1 low_src wsel1 1k
+rd low_src d 1k
+
+* eight sense slices, column 2i and 2i + 1 into slice i
+xs0 bl0 blb0 bl1 blb1 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q0 vdd 0 sense_slice
+xs1 bl2 blb2 bl3 blb3 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q1 vdd 0 sense_slice
+xs2 bl4 blb4 bl5 blb5 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q2 vdd 0 sense_slice
+xs3 bl6 blb6 bl7 blb7 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q3 vdd 0 sense_slice
+xs4 bl8 blb8 bl9 blb9 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q4 vdd 0 sense_slice
+xs5 bl10 blb10 bl11 blb11 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q5 vdd 0 sense_slice
+xs6 bl12 blb12 bl13 blb13 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q6 vdd 0 sense_slice
+xs7 bl14 blb14 bl15 blb15 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q7 vdd 0 sense_slice
 xwpre pre_n 0 cparasitic c=10.24f
 xweq eq_n 0 cparasitic c=10.24f
 xwmux0 mux0_n 0 cparasitic c=10.24f
 xwmux1 mux1_n 0 cparasitic c=10.24f
+xwaz az 0 cparasitic c=10.24f
+xwazb azb 0 cparasitic c=10.24f
+xwiso iso 0 cparasitic c=10.24f
+
+* each q drives 10 fF of wire
+xwq0 q0 0 cparasitic c=10f
+xwq1 q1 0 cparasitic c=10f
+xwq2 q2 0 cparasitic c=10f
+xwq3 q3 0 cparasitic c=10f
+xwq4 q4 0 cparasitic c=10f
+xwq5 q5 0 cparasitic c=10f
+xwq6 q6 0 cparasitic c=10f
+xwq7 q7 0 cparasitic c=10f
+
+* data latches start at 0
+.ic v(xs0.xdl.q_int)=0 v(xs0.xdl.qb_int)={vdd}
+.ic v(xs1.xdl.q_int)=0 v(xs1.xdl.qb_int)={vdd}
+.ic v(xs2.xdl.q_int)=0 v(xs2.xdl.qb_int)={vdd}
+.ic v(xs3.xdl.q_int)=0 v(xs3.xdl.qb_int)={vdd}
+.ic v(xs4.xdl.q_int)=0 v(xs4.xdl.qb_int)={vdd}
+.ic v(xs5.xdl.q_int)=0 v(xs5.xdl.qb_int)={vdd}
+.ic v(xs6.xdl.q_int)=0 v(xs6.xdl.qb_int)={vdd}
+.ic v(xs7.xdl.q_int)=0 v(xs7.xdl.qb_int)={vdd}
 
 * read current fixture: one cell storing 0 with both bitlines held at vdd
 vird ird_bl vdd 0

@@ -2,6 +2,10 @@ replica bitline delay against a data column
 .include ../../netlist/replica_column.sp
 .include ../../netlist/row_decoder.sp
 .include ../../netlist/array.sp
+.include ../../netlist/sense_slice.sp
+.include ../../netlist/phase_driver.sp
+
+.param vb={vdd+0.17}
 
 vsup vdd 0 {vdd}
 
@@ -34,168 +38,100 @@ xarr
 + 0 0 0 0 0 wl5 0 0 0 0 0 0 0 0 0 0
 + vdd 0 array
 
-* slice loads: precharge, equaliser, 2:1 mux and coupling capacitors
-xpa0 bl0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb0 blb0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq0 bl0 eq_n blb0 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa1 bl1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb1 blb1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq1 bl1 eq_n blb1 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma0 bl0 mux0_n blmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb0 blb0 mux0_n blbmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma1 bl1 mux1_n blmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb1 blb1 mux1_n blbmx0 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma0 blmx0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb0 blbmx0 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm0 blmx0 eq_n blbmx0 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca0 0 blmx0 cap_cmim w=3.6u l=3.6u
-xcb0 0 blbmx0 cap_cmim w=3.6u l=3.6u
-xpa2 bl2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb2 blb2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq2 bl2 eq_n blb2 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa3 bl3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb3 blb3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq3 bl3 eq_n blb3 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma2 bl2 mux0_n blmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb2 blb2 mux0_n blbmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma3 bl3 mux1_n blmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb3 blb3 mux1_n blbmx1 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma1 blmx1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb1 blbmx1 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm1 blmx1 eq_n blbmx1 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca1 0 blmx1 cap_cmim w=3.6u l=3.6u
-xcb1 0 blbmx1 cap_cmim w=3.6u l=3.6u
-xpa4 bl4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb4 blb4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq4 bl4 eq_n blb4 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa5 bl5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb5 blb5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq5 bl5 eq_n blb5 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma4 bl4 mux0_n blmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb4 blb4 mux0_n blbmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma5 bl5 mux1_n blmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb5 blb5 mux1_n blbmx2 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma2 blmx2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb2 blbmx2 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm2 blmx2 eq_n blbmx2 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca2 0 blmx2 cap_cmim w=3.6u l=3.6u
-xcb2 0 blbmx2 cap_cmim w=3.6u l=3.6u
-xpa6 bl6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb6 blb6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq6 bl6 eq_n blb6 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa7 bl7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb7 blb7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq7 bl7 eq_n blb7 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma6 bl6 mux0_n blmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb6 blb6 mux0_n blbmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma7 bl7 mux1_n blmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb7 blb7 mux1_n blbmx3 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma3 blmx3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb3 blbmx3 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm3 blmx3 eq_n blbmx3 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca3 0 blmx3 cap_cmim w=3.6u l=3.6u
-xcb3 0 blbmx3 cap_cmim w=3.6u l=3.6u
-xpa8 bl8 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb8 blb8 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq8 bl8 eq_n blb8 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa9 bl9 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb9 blb9 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq9 bl9 eq_n blb9 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma8 bl8 mux0_n blmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb8 blb8 mux0_n blbmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma9 bl9 mux1_n blmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb9 blb9 mux1_n blbmx4 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma4 blmx4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb4 blbmx4 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm4 blmx4 eq_n blbmx4 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca4 0 blmx4 cap_cmim w=3.6u l=3.6u
-xcb4 0 blbmx4 cap_cmim w=3.6u l=3.6u
-xpa10 bl10 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb10 blb10 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq10 bl10 eq_n blb10 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa11 bl11 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb11 blb11 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq11 bl11 eq_n blb11 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma10 bl10 mux0_n blmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb10 blb10 mux0_n blbmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma11 bl11 mux1_n blmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb11 blb11 mux1_n blbmx5 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma5 blmx5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb5 blbmx5 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm5 blmx5 eq_n blbmx5 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca5 0 blmx5 cap_cmim w=3.6u l=3.6u
-xcb5 0 blbmx5 cap_cmim w=3.6u l=3.6u
-xpa12 bl12 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb12 blb12 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq12 bl12 eq_n blb12 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa13 bl13 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb13 blb13 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq13 bl13 eq_n blb13 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma12 bl12 mux0_n blmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb12 blb12 mux0_n blbmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma13 bl13 mux1_n blmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb13 blb13 mux1_n blbmx6 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma6 blmx6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb6 blbmx6 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm6 blmx6 eq_n blbmx6 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca6 0 blmx6 cap_cmim w=3.6u l=3.6u
-xcb6 0 blbmx6 cap_cmim w=3.6u l=3.6u
-xpa14 bl14 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb14 blb14 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq14 bl14 eq_n blb14 vdd sg13_lv_pmos w=0.30u l=0.13u
-xpa15 bl15 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpb15 blb15 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq15 bl15 eq_n blb15 vdd sg13_lv_pmos w=0.30u l=0.13u
-xma14 bl14 mux0_n blmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb14 blb14 mux0_n blbmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xma15 bl15 mux1_n blmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xmb15 blb15 mux1_n blbmx7 vdd sg13_lv_pmos w=0.50u l=0.13u
-xpma7 blmx7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpmb7 blbmx7 pre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xeqm7 blmx7 eq_n blbmx7 vdd sg13_lv_pmos w=0.30u l=0.13u
-xca7 0 blmx7 cap_cmim w=3.6u l=3.6u
-xcb7 0 blbmx7 cap_cmim w=3.6u l=3.6u
+* Amplifier lines of a read: az falls after the precharge release, iso stays on and sa_en
+* off through the measured window, and nothing is written. az and iso sit about as far
+* above vdd as the phase driver boosts them.
+vaz az_src 0 pwl(0 {vb} 0.7n {vb} 0.76n 0)
+raz az_src az 1k
+vazb azb_src 0 pwl(0 0 0.7n 0 0.76n {vdd})
+razb azb_src azb 1k
+viso iso_src 0 {vb}
+riso iso_src iso 1k
+vlow low_src 0 0
+rsaen low_src sa_en 1k
+rdlat low_src dlat 1k
+rwr low_src wr_en 1k
+rws0 low_src wsel0 1k
+rws1 low_src wsel1 1k
+rd low_src d 1k
+
+* eight sense slices, column 2i and 2i + 1 into slice i
+xs0 bl0 blb0 bl1 blb1 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q0 vdd 0 sense_slice
+xs1 bl2 blb2 bl3 blb3 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q1 vdd 0 sense_slice
+xs2 bl4 blb4 bl5 blb5 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q2 vdd 0 sense_slice
+xs3 bl6 blb6 bl7 blb7 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q3 vdd 0 sense_slice
+xs4 bl8 blb8 bl9 blb9 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q4 vdd 0 sense_slice
+xs5 bl10 blb10 bl11 blb11 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q5 vdd 0 sense_slice
+xs6 bl12 blb12 bl13 blb13 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q6 vdd 0 sense_slice
+xs7 bl14 blb14 bl15 blb15 pre_n eq_n mux0_n mux1_n wsel0 wsel1 wr_en d az azb iso sa_en dlat q7 vdd 0 sense_slice
 xwpre pre_n 0 cparasitic c=10.24f
 xweq eq_n 0 cparasitic c=10.24f
 xwmux0 mux0_n 0 cparasitic c=10.24f
 xwmux1 mux1_n 0 cparasitic c=10.24f
+xwaz az 0 cparasitic c=10.24f
+xwazb azb 0 cparasitic c=10.24f
+xwiso iso 0 cparasitic c=10.24f
 
-* replica columns, one for each count, each through its own row stage
+* each q drives 10 fF of wire
+xwq0 q0 0 cparasitic c=10f
+xwq1 q1 0 cparasitic c=10f
+xwq2 q2 0 cparasitic c=10f
+xwq3 q3 0 cparasitic c=10f
+xwq4 q4 0 cparasitic c=10f
+xwq5 q5 0 cparasitic c=10f
+xwq6 q6 0 cparasitic c=10f
+xwq7 q7 0 cparasitic c=10f
+
+* data latches start at 0
+.ic v(xs0.xdl.q_int)=0 v(xs0.xdl.qb_int)={vdd}
+.ic v(xs1.xdl.q_int)=0 v(xs1.xdl.qb_int)={vdd}
+.ic v(xs2.xdl.q_int)=0 v(xs2.xdl.qb_int)={vdd}
+.ic v(xs3.xdl.q_int)=0 v(xs3.xdl.qb_int)={vdd}
+.ic v(xs4.xdl.q_int)=0 v(xs4.xdl.qb_int)={vdd}
+.ic v(xs5.xdl.q_int)=0 v(xs5.xdl.qb_int)={vdd}
+.ic v(xs6.xdl.q_int)=0 v(xs6.xdl.qb_int)={vdd}
+.ic v(xs7.xdl.q_int)=0 v(xs7.xdl.qb_int)={vdd}
+
+* replica columns, one for each count, each behind its own replica word-line stage
 vrc0_0 rc0_src0 0 0
 rrc0_0 rc0_src0 rcnt0_0 1k
 vrc1_0 rc1_src0 0 0
 rrc1_0 rc1_src0 rcnt1_0 1k
-xrowr0 en_rep0 vdd vdd rwl0 vdd 0 row_driver
+xrowr0 en_rep0 rwl0 vdd 0 phase_rwl_driver
 xrep0 rwl0 rpre_n0 rcnt0_0 rcnt1_0 rbl0 done0 vdd 0 replica_column
-* done latch input and wire
-xlatch0 done0 vdd dl0 vdd 0 nand2
+* done latch and isolation gates of the phase driver, and wire
+xdset0 done0 vdd 0 dset0 vdd 0 phase_aoi21 wn=0.8u wp=0.8u
+xish0 vdd done0 vdd 0 0 0 0 ish0 vdd 0 phase_iso_hold
 xwdone0 done0 0 cparasitic c=3f
 vrc0_1 rc0_src1 0 {vdd}
 rrc0_1 rc0_src1 rcnt0_1 1k
 vrc1_1 rc1_src1 0 0
 rrc1_1 rc1_src1 rcnt1_1 1k
-xrowr1 en_rep1 vdd vdd rwl1 vdd 0 row_driver
+xrowr1 en_rep1 rwl1 vdd 0 phase_rwl_driver
 xrep1 rwl1 rpre_n1 rcnt0_1 rcnt1_1 rbl1 done1 vdd 0 replica_column
-* done latch input and wire
-xlatch1 done1 vdd dl1 vdd 0 nand2
+* done latch and isolation gates of the phase driver, and wire
+xdset1 done1 vdd 0 dset1 vdd 0 phase_aoi21 wn=0.8u wp=0.8u
+xish1 vdd done1 vdd 0 0 0 0 ish1 vdd 0 phase_iso_hold
 xwdone1 done1 0 cparasitic c=3f
 vrc0_2 rc0_src2 0 0
 rrc0_2 rc0_src2 rcnt0_2 1k
 vrc1_2 rc1_src2 0 {vdd}
 rrc1_2 rc1_src2 rcnt1_2 1k
-xrowr2 en_rep2 vdd vdd rwl2 vdd 0 row_driver
+xrowr2 en_rep2 rwl2 vdd 0 phase_rwl_driver
 xrep2 rwl2 rpre_n2 rcnt0_2 rcnt1_2 rbl2 done2 vdd 0 replica_column
-* done latch input and wire
-xlatch2 done2 vdd dl2 vdd 0 nand2
+* done latch and isolation gates of the phase driver, and wire
+xdset2 done2 vdd 0 dset2 vdd 0 phase_aoi21 wn=0.8u wp=0.8u
+xish2 vdd done2 vdd 0 0 0 0 ish2 vdd 0 phase_iso_hold
 xwdone2 done2 0 cparasitic c=3f
 vrc0_3 rc0_src3 0 {vdd}
 rrc0_3 rc0_src3 rcnt0_3 1k
 vrc1_3 rc1_src3 0 {vdd}
 rrc1_3 rc1_src3 rcnt1_3 1k
-xrowr3 en_rep3 vdd vdd rwl3 vdd 0 row_driver
+xrowr3 en_rep3 rwl3 vdd 0 phase_rwl_driver
 xrep3 rwl3 rpre_n3 rcnt0_3 rcnt1_3 rbl3 done3 vdd 0 replica_column
-* done latch input and wire
-xlatch3 done3 vdd dl3 vdd 0 nand2
+* done latch and isolation gates of the phase driver, and wire
+xdset3 done3 vdd 0 dset3 vdd 0 phase_aoi21 wn=0.8u wp=0.8u
+xish3 vdd done3 vdd 0 0 0 0 ish3 vdd 0 phase_iso_hold
 xwdone3 done3 0 cparasitic c=3f
 
 * column 0 reads 0 against 1 elsewhere, column 2 reads 1 against 0 elsewhere
@@ -329,14 +265,14 @@ xwdone3 done3 0 cparasitic c=3f
 .ic v(xarr.xcol15.xr14.q)={vdd} v(xarr.xcol15.xr14.qb)=0 v(xarr.xcol15.xr15.q)=0 v(xarr.xcol15.xr15.qb)={vdd}
 
 .control
-save vdd wl5 bl0 blb0 bl2 blb2 blmx0 blbmx0 blmx1 blbmx1 rwl0 rbl0 done0 rwl1 rbl1 done1 rwl2 rbl2 done2 rwl3 rbl3 done3
+save vdd wl5 bl0 blb0 bl2 blb2 xs0.bl_mx xs0.blb_mx xs1.bl_mx xs1.blb_mx rwl0 rbl0 done0 rwl1 rbl1 done1 rwl2 rbl2 done2 rwl3 rbl3 done3
 tran 5p 2.5n
 let vs = v(vdd)[0]
 let v50 = 0.5 * vs
 let diff0 = v(blb0) - v(bl0)
 let diff1 = v(bl2) - v(blb2)
-let mdiff0 = v(blbmx0) - v(blmx0)
-let mdiff1 = v(blmx1) - v(blbmx1)
+let mdiff0 = v(xs0.blb_mx) - v(xs0.bl_mx)
+let mdiff1 = v(xs1.bl_mx) - v(xs1.blb_mx)
 meas tran t_wl when v(wl5)=$&v50 rise=1
 
 * count 2
