@@ -67,7 +67,7 @@ xff7 capture7 capture_n7 clk q7 rst_n vddd 0 sg13g2_dfrbp_1
 .options reltol=1e-3
 .tran 50p 55.5n uic
 .save v(vdda) v(vddd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(xdut.wl_en) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) v(xdut.rbl_done) v(xdut.iso) v(xdut.sa_en)
++ v(xdut.wl_req) v(xdut.az) v(xdut.wl_en) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) v(xdut.rbl_done) v(xdut.iso) v(xdut.sa_en)
 + v(xdut.xslice0.bl_mx) v(xdut.xslice1.bl_mx) v(xdut.xslice2.bl_mx) v(xdut.xslice3.bl_mx)
 + v(xdut.xslice4.bl_mx) v(xdut.xslice5.bl_mx) v(xdut.xslice6.bl_mx) v(xdut.xslice7.bl_mx)
 + v(xdut.xslice0.blb_mx) v(xdut.xslice1.blb_mx) v(xdut.xslice2.blb_mx) v(xdut.xslice3.blb_mx)
@@ -125,6 +125,8 @@ foreach k 2 3 4
   set word = $words[$k]
   let from = $edge - 0.5n
   meas tran t_clk$k when v(clk)=$&half_clock rise=1 td=$&from
+  meas tran t_req$k when v(xdut.wl_req)=$&half_clock rise=1 td=$&from
+  meas tran t_az$k when v(xdut.az)=$&half fall=1 td=$&from
   meas tran t_wl_en$k when v(xdut.wl_en)=$&half rise=1 td=$&from
   meas tran t_wl$k when v(xdut.wl$row)=$&half rise=1 td=$&from
   meas tran t_done$k when v(xdut.rbl_done)=$&half rise=1 td=$&from
@@ -143,6 +145,9 @@ foreach k 2 3 4
   end
   let access$k = t_q$k - t_clk$k
   let clk_wl_en$k = t_wl_en$k - t_clk$k
+  let clk_req$k = t_req$k - t_clk$k
+  let req_az$k = t_az$k - t_req$k
+  let az_wl_en$k = t_wl_en$k - t_az$k
   let wl_en_wl$k = t_wl$k - t_wl_en$k
   let wl_done$k = t_done$k - t_wl$k
   let done_iso$k = t_iso$k - t_done$k
@@ -153,6 +158,9 @@ end
 
 compose access values $&access2 $&access3 $&access4
 compose clk_wl_en values $&clk_wl_en2 $&clk_wl_en3 $&clk_wl_en4
+compose clk_req values $&clk_req2 $&clk_req3 $&clk_req4
+compose req_az values $&req_az2 $&req_az3 $&req_az4
+compose az_wl_en values $&az_wl_en2 $&az_wl_en3 $&az_wl_en4
 compose wl_en_wl values $&wl_en_wl2 $&wl_en_wl3 $&wl_en_wl4
 compose wl_done values $&wl_done2 $&wl_done3 $&wl_done4
 compose done_iso values $&done_iso2 $&done_iso3 $&done_iso4
@@ -170,6 +178,9 @@ if access[2] > access[slowest]
 end
 let access_ns = access[slowest] * 1e9
 let clk_to_wl_en_ps = clk_wl_en[slowest] * 1e12
+let clk_to_wl_req_ps = clk_req[slowest] * 1e12
+let wl_req_to_az_ps = req_az[slowest] * 1e12
+let az_to_wl_en_ps = az_wl_en[slowest] * 1e12
 let wl_en_to_wl_ps = wl_en_wl[slowest] * 1e12
 let wl_to_rbl_done_ps = wl_done[slowest] * 1e12
 let rbl_done_to_iso_ps = done_iso[slowest] * 1e12
@@ -181,6 +192,9 @@ let bl_diff_min_mv = least * 1e3
 echo "read_errors = $&errors"
 echo "access_ns = $&access_ns"
 echo "clk_to_wl_en_ps = $&clk_to_wl_en_ps"
+echo "clk_to_wl_req_ps = $&clk_to_wl_req_ps"
+echo "wl_req_to_az_ps = $&wl_req_to_az_ps"
+echo "az_to_wl_en_ps = $&az_to_wl_en_ps"
 echo "wl_en_to_wl_ps = $&wl_en_to_wl_ps"
 echo "wl_to_rbl_done_ps = $&wl_to_rbl_done_ps"
 echo "rbl_done_to_iso_ps = $&rbl_done_to_iso_ps"
