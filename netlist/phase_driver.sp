@@ -48,10 +48,10 @@ xpa3 y a3 n3 vdd sg13_lv_pmos w={wp} l=0.13u
 * The pull-up takes wl_req in place of rbl_done, which spares the replica a pmos, so y
 * floats high between az falling and rbl_done in a read and a keeper on iso_cmd holds it.
 .subckt phase_iso_hold az_low rbl_done wl_req done lat_req sa_en iso_cmd y vdd vss
-xnr y rbl_done n1 vss sg13_lv_nmos w=1u l=0.13u $ top of the stack, rbl_done arrives last
+xnr y rbl_done n1 vss sg13_lv_nmos w=2u l=0.13u $ top of the stack, rbl_done arrives last
 xnd y done n1 vss sg13_lv_nmos w=0.3u l=0.13u $ holds after rbl_done falls
 xnl y lat_req n1 vss sg13_lv_nmos w=0.5u l=0.13u $ idle and write
-xng n1 az_low vss vss sg13_lv_nmos w=1.5u l=0.13u $ shared foot, settled long before rbl_done
+xng n1 az_low vss vss sg13_lv_nmos w=3u l=0.13u $ shared foot, settled long before rbl_done
 xns y sa_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds while sa_en is high
 xps n0 sa_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stack on the rising edge after sa_en falls
 xpg y az_low n0 vdd sg13_lv_pmos w=0.6u l=0.13u $ only restores after az rises
@@ -139,7 +139,7 @@ xazb2 azb_n azb vdd vss inv wn=1u wp=2u $ follows az within a gate, 16 fF
 
 * isolation, opened by the latch request once az is seen off, closed after sa_en falls
 xish az_low rbl_done wl_req done lat_req sa_en iso_cmd iso_keep vdd vss phase_iso_hold
-xisc iso_keep iso_cmd vdd vss inv wn=1u wp=1.5u
+xisc iso_keep iso_cmd vdd vss inv wn=1u wp=3u
 xisp iso iso_cmd vb_iso vb_iso sg13_lv_pmos w=2.5u l=0.13u $ iso rises ahead of az in the low phase
 xisn iso iso_cmd vss vss sg13_lv_nmos w=2.5u l=0.13u $ opens iso in about 60 ps at ss
 xbiso iso_cmd iso vb_iso vdd vss phase_bootstrap cw=2.8u cl=2.8u

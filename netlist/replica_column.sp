@@ -57,7 +57,7 @@ xwrbl rbl vss cparasitic c=5.12f
 xwrwl rwl vss cparasitic c=17f
 
 * detector, the later stages skewed towards the rising rbl_done edge
-xdet rbl det vdd vss inv wn=1.2u wp=0.3u $ trips near 0.35 vdd, which sets the pre-amplification window
-xbuf1 det detb vdd vss inv wn=1.0u wp=0.3u $ low trip point
+xdet rbl det vdd vss inv wn=2.4u wp=0.6u $ trips near 0.35 vdd, which sets the pre-amplification window
+xbuf1 det detb vdd vss inv wn=2.0u wp=0.3u $ low trip point
 xbuf2 detb rbl_done vdd vss inv wn=0.6u wp=4.0u $ high trip point, 18 fF of done latch and fast-path gates
 .ends replica_column
