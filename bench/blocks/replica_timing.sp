@@ -2,7 +2,7 @@ access time of the whole macro split at each phase edge, for one replica count
 .include ../../netlist/piste_sense.sp
 .include ../stimulus/inverse_start.ic
 
-* replica count: 0 to 3 select 2, 4, 6 or 8 cells
+* replica count, 0 to 3 on RCNT[1:0]
 .param rcnt=0
 
 vvdda vdda 0 {vdd}
