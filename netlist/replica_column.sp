@@ -25,28 +25,27 @@ xid seldn seld vdd vss inv wn=0.3u wp=0.6u $ static, minimum practical
 xgb rwl selb gbn vdd vss nand2 wn=0.6u wp=0.6u
 xgbd gbn gb vdd vss inv wn=0.5u wp=1.0u $ two access gates
 xgc rwl selc gcn vdd vss nand2 wn=0.6u wp=0.6u
-xgcd gcn gc vdd vss inv wn=0.8u wp=1.6u $ four access gates
+xgcd gcn gc vdd vss inv wn=0.5u wp=1.0u $ two access gates
 xgd rwl seld gdn vdd vss nand2 wn=0.6u wp=0.6u
-xgdd gdn gd vdd vss inv wn=1.5u wp=3.0u $ eight access gates
+xgdd gdn gd vdd vss inv wn=0.5u wp=1.0u $ two access gates
 
-* Cells 0 and 1 always follow rwl, and each count step doubles the cells, to 4, 8 and 16, so
-* every step halves the part of the delay that the cells set.
+* cells 0 and 1 always follow rwl, 2 to 7 by count, 8 to 15 never
 xr0 rbl rwl vdd vss replica_cell
 xr1 rbl rwl vdd vss replica_cell
 xr2 rbl gb vdd vss replica_cell
 xr3 rbl gb vdd vss replica_cell
 xr4 rbl gc vdd vss replica_cell
 xr5 rbl gc vdd vss replica_cell
-xr6 rbl gc vdd vss replica_cell
-xr7 rbl gc vdd vss replica_cell
-xr8 rbl gd vdd vss replica_cell
-xr9 rbl gd vdd vss replica_cell
-xr10 rbl gd vdd vss replica_cell
-xr11 rbl gd vdd vss replica_cell
-xr12 rbl gd vdd vss replica_cell
-xr13 rbl gd vdd vss replica_cell
-xr14 rbl gd vdd vss replica_cell
-xr15 rbl gd vdd vss replica_cell
+xr6 rbl gd vdd vss replica_cell
+xr7 rbl gd vdd vss replica_cell
+xr8 rbl vss vdd vss replica_cell
+xr9 rbl vss vdd vss replica_cell
+xr10 rbl vss vdd vss replica_cell
+xr11 rbl vss vdd vss replica_cell
+xr12 rbl vss vdd vss replica_cell
+xr13 rbl vss vdd vss replica_cell
+xr14 rbl vss vdd vss replica_cell
+xr15 rbl vss vdd vss replica_cell
 
 * bitline load of a data column
 xpre rbl rpre_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u $ copy of the data precharge

@@ -83,7 +83,7 @@ and records the samples, both sigmas, their ratio and a histogram under `runs/mc
 | CE, WE | input | access and write enables, sampled at the rising clock edge |
 | A[4:0] | input | address, A[4:1] selects the row and A[0] the column of each pair |
 | D[7:0] | input | write data, sampled at the rising clock edge |
-| RCNT[1:0] | input, static | replica cells that pull the replica bitline: 2, 4, 8 or 16 |
+| RCNT[1:0] | input, static | replica cells that pull the replica bitline: 2, 4, 6 or 8 |
 | Q[7:0] | output | read data, held until the next read |
 | VDDA | supply | every transistor block, and the only supply that read energy counts |
 | VDDD | supply | the sequencer and its output buffers |
