@@ -98,7 +98,7 @@ xw node vss cparasitic c=5.12f
 + pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 pdec_en wl_en rwl rpre_n vdd vss
 
 * request inputs
-xhi az_req hi vdd vss inv wn=0.6u wp=2.4u
+xhi az_req hi vdd vss inv wn=0.6u wp=1.2u
 xa0n a0 a0_n vdd vss inv wn=0.3u wp=0.6u
 xprn pre_req pre_req_n vdd vss inv wn=0.3u wp=0.6u
 
@@ -107,7 +107,7 @@ xdset rbl_done wl_req done done_b vdd vss phase_aoi21 wn=0.8u wp=0.8u
 xdrst az_req done_b done vdd vss nor2 wn=0.4u wp=1.2u
 
 * far-end senses
-xazl az az_low vdd vss inv wn=0.8u wp=2.4u
+xazl az az_low vdd vss inv wn=0.8u wp=1.2u
 xsal sa_en sa_low vdd vss inv wn=0.3u wp=0.6u
 xwrl wr_en wr_low vdd vss inv wn=0.3u wp=0.6u
 
@@ -115,11 +115,11 @@ xwrl wr_en wr_low vdd vss inv wn=0.3u wp=0.6u
 xrest sa_en wr_low rest_n vdd vss nand2 wn=0.5u wp=0.5u
 
 * equaliser and read mux
-xeqg hi rest_n eq_off_n vdd vss nand2 wn=2u wp=0.6u
+xeqg hi rest_n eq_off_n vdd vss nand2 wn=1u wp=0.6u
 xeqd eq_off_n eq_n vdd vss inv wn=0.8u wp=3u $ 23 fF of equaliser gates and wire, rise leads az
-xm0g wr_req a0 hi rest_n mux0_off_n vdd vss phase_oai211 wn=2u wp=0.6u
+xm0g wr_req a0 hi rest_n mux0_off_n vdd vss phase_oai211 wn=1.2u wp=0.6u
 xm0d mux0_off_n mux0_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire, rise leads az
-xm1g wr_req a0_n hi rest_n mux1_off_n vdd vss phase_oai211 wn=2u wp=0.6u
+xm1g wr_req a0_n hi rest_n mux1_off_n vdd vss phase_oai211 wn=1.2u wp=0.6u
 xm1d mux1_off_n mux1_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire, rise leads az
 
 * precharge, held until az is seen on
@@ -129,8 +129,8 @@ xpd pre_on pre_n vdd vss inv wn=1u wp=1.5u $ 33 fF of precharge gates and wire, 
 
 * auto-zero, off once the equaliser and the unselected mux are seen off, on once iso is
 * seen high and sa_en low
-xrdy mux0_n mux1_n eq_n open_n vdd vss phase_oai21 wn=2u wp=0.6u
-xazg open_n iso sa_low az_off vdd vss nand3 wn=1.2u wp=2u
+xrdy mux0_n mux1_n eq_n open_n vdd vss phase_oai21 wn=1u wp=0.6u
+xazg open_n iso sa_low az_off vdd vss nand3 wn=1.2u wp=1u
 xazp az az_off vb_az vb_az sg13_lv_pmos w=2.5u l=0.13u $ az rises early in the low phase
 xazn az az_off vss vss sg13_lv_nmos w=2u l=0.13u $ az falls ahead of wl_en
 xbaz az_off az vb_az vdd vss phase_bootstrap cw=2.6u cl=2.6u
@@ -172,7 +172,7 @@ xpe2 pdec_en_n pdec_en vdd vss inv wn=1.2u wp=3u $ eight predecoder enables and 
 * word-line enable once a dummy predecoder, enabled by pdec_en, has risen, closed at done
 xdp vdd vdd pdec_en dummy vdd vss decode_and3
 xdl dummy vdd vss phase_predecode_load
-xwlg az_low dummy done_b wl_en_n vdd vss nand3 wn=3u wp=1u
+xwlg az_low dummy done_b wl_en_n vdd vss nand3 wn=2u wp=1u
 xwld wl_en_n wl_en vdd vss inv wn=1.5u wp=5u $ 16 row nand3 inputs and wire, about 55 fF
 
 * replica word line and precharge
