@@ -132,3 +132,293 @@ ff (``runs/ci/2026-12-24_ci_run``), although the pre-gain rose from 2.7 to 3.7. 
 phase driver put back into the same bench, 16 samples at tt gave 6.0 mV at a pre-gain of 3.0
 (``runs/offset/experiment_first_driver_tt``), so the driver's timing is not the main cause. The cause is not found yet, and the rows offset_sigma and offset_sigma_typical stay
 pending.
+
+Block benches loaded the bitlines with grounded capacitors
+----------------------------------------------------------
+``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling
+capacitor devices of every column and tied the far plate of each capacitor to ground. They now
+instance the eight ``sense_slice`` blocks, with ``az`` falling after the precharge release and
+``iso`` held on, and ``replica_delay`` loads ``rbl_done`` with the phase driver's own done latch
+and isolation gates and drives each replica word line through ``phase_rwl_driver``. In a read
+the capacitor ends on the floating amplifier input, so a bitline sees it in series with that
+input rather than the full 20 fF, and the data bitlines move faster than before. The replica
+delay moved by 2 ps through the heavier ``rbl_done`` load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Before
+     - After
+   * - ``rbl_delay_rcnt0_ps``
+     - 316.5
+     - 318.4
+   * - ``bl_diff_at_done_rcnt0_mv``
+     - 810
+     - 977
+   * - ``mux_diff_done_150ps_rcnt0_mv``
+     - 503
+     - 590
+   * - ``bl_slew_read0_mv_per_ps``
+     - 2.94
+     - 3.36
+   * - ``bl_diff_read0_mv``
+     - 746
+     - 910
+   * - ``cell_read_ua``, ``wl_delay_ps``
+     - 60.0, 114.5
+     - 60.0, 114.5
+
+The runs are ``runs/sim/2026-12-24_replica_delay_tt_before`` and ``_after``, and
+``runs/sim/2026-12-24_column_read_tt_before`` and ``_after``. The replica column still ends its
+copy of the coupling capacitor at ground, so it sees a heavier load than the data columns it times.
+
+Replica count barely moved sa_en
+--------------------------------
+The ``replica_timing`` bench reads four words through the whole macro after reset, with the
+array started in the checkerboard, and splits the slowest of the three reads that toggle every
+bit of ``q``. It takes the count as ``--at rcnt=N``. With two to eight cells at ss the access
+time moved only from 3.67 to 3.50 ns, and ``bl_mx`` minus ``blb_mx`` at ``sa_en`` stayed near
+600 mV.
+
+.. list-table:: ss, 1.08 V, 125 C, delays in ps
+   :header-rows: 1
+
+   * - RCNT (cells)
+     - 0 (2)
+     - 1 (4)
+     - 2 (6)
+     - 3 (8)
+   * - CLK to WL_EN
+     - 1694
+     - 1694
+     - 1694
+     - 1694
+   * - WL_EN to word line
+     - 177
+     - 177
+     - 177
+     - 177
+   * - word line to RBL_DONE
+     - 561
+     - 446
+     - 406
+     - 392
+   * - RBL_DONE to ISO fall
+     - 273
+     - 269
+     - 270
+     - 270
+   * - RBL_DONE to SA_EN
+     - 503
+     - 499
+     - 500
+     - 500
+   * - ISO fall to SA_EN
+     - 230
+     - 229
+     - 229
+     - 230
+   * - SA_EN to Q
+     - 732
+     - 732
+     - 732
+     - 733
+   * - access (ns)
+     - 3.666
+     - 3.548
+     - 3.508
+     - 3.496
+   * - least differential (mV)
+     - 614
+     - 604
+     - 598
+     - 598
+
+.. list-table:: ff, 1.32 V, -40 C, delays in ps
+   :header-rows: 1
+
+   * - RCNT (cells)
+     - 0 (2)
+     - 1 (4)
+     - 2 (6)
+     - 3 (8)
+   * - CLK to WL_EN
+     - 1084
+     - 1084
+     - 1084
+     - 1084
+   * - WL_EN to word line
+     - 71
+     - 71
+     - 71
+     - 71
+   * - word line to RBL_DONE
+     - 204
+     - 168
+     - 156
+     - 151
+   * - RBL_DONE to ISO fall
+     - 112
+     - 113
+     - 114
+     - 114
+   * - RBL_DONE to SA_EN
+     - 208
+     - 209
+     - 210
+     - 210
+   * - ISO fall to SA_EN
+     - 96
+     - 96
+     - 96
+     - 96
+   * - SA_EN to Q
+     - 284
+     - 282
+     - 284
+     - 284
+   * - access (ns)
+     - 1.851
+     - 1.815
+     - 1.805
+     - 1.800
+   * - least differential (mV)
+     - 828
+     - 817
+     - 811
+     - 812
+
+Every count read without error at both corners. The runs are
+``runs/sim/2026-12-24_replica_timing_{ss,ff}_rcnt{0,1,2,3}``.
+
+The word line to ``rbl_done`` delay fits a fixed part plus a part inversely proportional to the
+cell count, 336 ps plus 451 ps divided by the cells at ss and 133 ps plus 141 ps at ff. Only the
+second part depends on the count, and at two cells it is 225 ps of the 1064 ps from the word line
+to ``sa_en``. The rest is the word line reaching the cells, the three detector stages with their
+trip near 0.35 vdd, and 500 ps of the phase driver after ``rbl_done``. Each step adds two cells, so
+the steps shrink roughly as the square of the count, and 6 to 8 cells gains only 14 ps at ss.
+
+The differential does not follow the count at all, because the low mux output stops near 0.47 V at
+ss and 0.49 V at ff, where the PMOS read mux turns off. At 3.36 mV/ps (tt) the data bitline passes
+the 78 mV that the amplifier needs (30 mV plus six times its 8 mV worst offset sigma) about 25 ps
+into its droop, far sooner than any detector and phase chain, so no count can place ``sa_en`` at a
+chosen differential. The count can only trim the delay, and the fastest count is also the one that
+leaves the least margin.
+
+The largest parts of the access time at ss are elsewhere. The clock to ``wl_en`` takes 1.69 ns and
+``sa_en`` to ``q`` 0.73 ns. The runs of the shorter isolation path below, where the clock to
+``wl_en`` takes 1.71 ns, split it into 0.85 ns from the clock to the sequencer's request (its
+cosimulated 0.6 ns and its kit buffers), 0.58 ns for the equaliser and mux to turn off and ``az``
+to fall, and 0.27 ns from ``az`` to ``wl_en``. A 3.0 ns access at ss needs 0.5 to 0.7 ns from
+these, since the word line to ``sa_en`` at eight cells (892 ps) is already only 660 ps above the
+isolation window that the offset needs.
+
+Two netlist changes were measured on the same bench at ss and ff for every count. The first
+shortens ``rbl_done`` to ``iso`` (the isolation hold's pull-down stack at 2 and 3 um, the isolation
+command's pull-up at 3 um) and doubles the detector's first two stages at the same trip point. The
+second let each count step double the cells, to 2, 4, 8 and 16, with replica cells 8 to 15 joining
+at the top count.
+
+.. list-table:: ss, delays in ps, for RCNT 0 to 3
+   :header-rows: 1
+
+   * - Design
+     - Word line to RBL_DONE
+     - RBL_DONE to ISO fall
+     - ISO fall to SA_EN
+     - Access (ns)
+     - Least differential (mV)
+   * - first cut (2, 4, 6, 8 cells)
+     - 561, 446, 406, 392
+     - 273, 269, 270, 270
+     - 230, 229, 229, 230
+     - 3.666, 3.548, 3.508, 3.496
+     - 614, 604, 598, 598
+   * - shorter isolation path (2, 4, 6, 8 cells)
+     - 568, 431, 392, 367
+     - 192, 188, 185, 190
+     - 227, 226, 226, 227
+     - 3.605, 3.464, 3.422, 3.404
+     - 607, 590, 584, 582
+   * - and doubled cells (2, 4, 8, 16 cells)
+     - 568, 431, 377, 368
+     - 192, 188, 189, 187
+     - 227, 226, 228, 226
+     - 3.605, 3.464, 3.410, 3.400
+     - 607, 590, 583, 582
+
+.. list-table:: ff, delays in ps, for RCNT 0 to 3
+   :header-rows: 1
+
+   * - Design
+     - Word line to RBL_DONE
+     - RBL_DONE to ISO fall
+     - ISO fall to SA_EN
+     - Access (ns)
+     - Least differential (mV)
+   * - first cut
+     - 204, 168, 156, 151
+     - 112, 113, 114, 114
+     - 96, 96, 96, 96
+     - 1.851, 1.815, 1.805, 1.800
+     - 828, 817, 811, 812
+   * - shorter isolation path
+     - 206, 161, 152, 146
+     - 79, 80, 78, 78
+     - 95, 94, 94, 94
+     - 1.824, 1.781, 1.768, 1.763
+     - 815, 801, 796, 794
+   * - and doubled cells
+     - 206, 161, 147, 144
+     - 79, 80, 79, 79
+     - 95, 94, 94, 94
+     - 1.824, 1.781, 1.765, 1.763
+     - 815, 801, 794, 793
+
+Every count of both changes read without error. The runs are
+``runs/sim/2026-12-24_replica_timing_{ss,ff}_rcnt{0,1,2,3}_short_iso`` and ``_doubled_cells``. The
+shorter isolation path takes 80 ps (ss) and 34 ps (ff) off ``rbl_done`` to ``iso`` and leaves the
+window from ``iso`` to ``sa_en`` within 4 ps, because ``sa_en`` still waits for the far end of
+``iso``. Its heavier load on ``az_low`` delays ``wl_en`` by 15 ps at ss, and the stronger detector
+gains 25 ps at eight cells and loses 7 ps at two, where the larger gate on ``rbl`` costs more than
+the drive gains. The word line to ``iso`` fall, during which the amplifier sees the bitlines,
+shrinks with it. In the offset bench (RCNT = 0) the nominal pre-gain at ``iso`` fall drops from
+3.72 to 3.49 at tt and from 3.76 to 3.55 at ss
+(``runs/sim/2026-12-24_offset_{tt,ss}_nominal_before`` and ``_short_iso``). The offset sigma was
+not rerun with samples, so this 6% of pre-gain must be weighed against the offset rows, which are
+not met yet.
+
+Doubling the cells gained 9 ps at ss from 8 to 16 cells instead of the 33 ps that the fit predicts,
+because the added cells turn on a select gate later than ``rwl`` and the detector's fixed part
+stays. It was taken back out. The count only sets the part of the delay that the cells set, at most
+225 ps at ss, so a count whose steps stay visible needs a heavier replica bitline and every
+selectable cell driven in step with ``rwl``, at the cost of a slower RCNT = 0.
+
+With the data bitline this fast, the replica is best used as a delay trim, and the fastest count
+whose least differential over ss and ff is at least 78 mV is RCNT = 3 (eight cells, 598 mV at ss on
+the first cut and 582 mV with the shorter isolation path). That differential is held by the mux and
+says nothing about the offset margin of an earlier ``sa_en``. With the shorter isolation path, RCNT
+= 3 also reads without error at tt (2.36 ns, 679 mV), sf (2.83 ns, 590 mV) and fs (2.84 ns, 600 mV)
+(``runs/sim/2026-12-24_replica_timing_{tt,sf,fs}_rcnt3_short_iso``). The other counts were not run
+at those corners.
+
+With the shorter isolation path the access at ss is 3.40 ns at RCNT = 3, so the 3.0 ns aim is not
+reached through ``sa_en``. The remaining 0.4 ns can only come from the clock to ``wl_en`` (1.71 ns)
+or from ``sa_en`` to ``q`` (0.73 ns). The largest analog part of the first is the wait for the
+equaliser and mux to be seen off before ``az`` falls, and for ``az`` to be seen low before
+``wl_en`` rises, 0.86 ns through about eight gate stages that include the equaliser, mux and ``az``
+lines. That interlock protects the auto-zero from the release kick (design review R4).
+
+A third change widened the gates of that path on top of the shorter isolation path (the request
+inverter, the equaliser and mux gates, the ready gate, the ``az`` gate, the ``az_low`` inverter and
+the ``wl_en`` gate). It took the clock to ``wl_en`` at ss from 1.71 to 1.56 ns and the access at ss
+to 3.45 ns at RCNT = 0 and 3.25 ns at RCNT = 3, and at ff to 1.76 and 1.70 ns, with the isolation
+window unchanged (``runs/sim/2026-12-24_replica_timing_{ss,ff}_rcnt{0,3}_wide_request``). In the
+offset bench the amplifier outputs then moved 26 mV (tt) and 29 mV (ss) between the fall of ``az``
+and the word line, against 0.3 mV and 7.8 mV with the shorter isolation path alone, and the nominal
+pre-gain fell to 3.38 (tt) and 3.50 (ss)
+(``runs/sim/2026-12-24_offset_{tt,ss}_nominal_wide_request``). A faster ``az`` most likely falls
+while the equaliser and mux lines are still rising, so part of their release kick lands after the
+auto-zero. The change was taken back out. A shorter path to ``wl_en`` needs the interlock to wait
+for the far ends of those lines to settle, and the offset rows must then confirm it with samples.
