@@ -387,7 +387,8 @@ shrinks with it. In the offset bench (RCNT = 0) the nominal pre-gain at ``iso`` 
 3.72 to 3.49 at tt and from 3.76 to 3.55 at ss
 (``runs/sim/2026-12-24_offset_{tt,ss}_nominal_before`` and ``_short_iso``). The offset sigma was
 not rerun with samples, so this 6% of pre-gain must be weighed against the offset rows, which are
-not met yet.
+not met yet. The checkerboard bench reads without error with it at ss (3.60 ns, 609 mV, 2.415 pJ
+against 2.414 pJ) and ff (1.82 ns) (``runs/sim/2026-12-24_macro_checker_{ss,ff}_short_iso``).
 
 Doubling the cells gained 9 ps at ss from 8 to 16 cells instead of the 33 ps that the fit predicts,
 because the added cells turn on a select gate later than ``rwl`` and the detector's fixed part
@@ -420,5 +421,7 @@ and the word line, against 0.3 mV and 7.8 mV with the shorter isolation path alo
 pre-gain fell to 3.38 (tt) and 3.50 (ss)
 (``runs/sim/2026-12-24_offset_{tt,ss}_nominal_wide_request``). A faster ``az`` most likely falls
 while the equaliser and mux lines are still rising, so part of their release kick lands after the
-auto-zero. The change was taken back out. A shorter path to ``wl_en`` needs the interlock to wait
-for the far ends of those lines to settle, and the offset rows must then confirm it with samples.
+auto-zero. The checkerboard bench read without error with it at ss (3.45 ns) and ff (1.76 ns)
+(``runs/sim/2026-12-24_macro_checker_{ss,ff}_wide_request``), so its cost shows only in the offset
+bench. The change was taken back out. A shorter path to ``wl_en`` needs the interlock to wait for
+the far ends of those lines to settle, and the offset rows must then confirm it with samples.
