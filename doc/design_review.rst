@@ -154,9 +154,14 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
        in place of two moved access at ss only from 3.67 to 3.50 ns, so the replica does not set
        SA_EN and RCNT cannot trade margin for speed.
      - cost and quality (access margin 8% at ss)
-     - Still open. The split of the access time (``replica_timing``) shows where the time goes,
-       and the fix stands in the list of open items.
-     - See the access breakdown in the design notes.
+     - Still open. The low mux output stops near 0.47 V, where the PMOS mux turns off, so the
+       differential stays near 600 mV whatever the count. Of the 3.67 ns at ss, 1.69 ns pass
+       from the clock to WL_EN and 0.73 ns from SA_EN to Q, and only 225 ps depend on the
+       count. A shorter isolation path and faster request gates reached 3.40 and 3.25 ns but
+       cost pre-gain or moved the amplifier off trip before the word line, and were not taken.
+     - ``replica_timing`` at ss and ff for RCNT 0 to 3: every count reads, least differential
+       598 mV (ss) at RCNT 3. The benches still run at RCNT 0, and the README does not yet
+       recommend a count.
    * - T4
      - Auto-zero runs for the whole clock-low half, so a clock held low keeps the sixteen
        inverters biased and the bitlines floating, with no figure stated.
@@ -174,3 +179,35 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
      - ``macro_checker --corner ss``: identical figures with KLU, 1051 s of CPU against 1254 s
        without it, side by side on a loaded machine. Offset samples: about 50 s each instead of
        100 s. The whole CI time is in ``runs/ci``.
+   * - U1
+     - With ``iso`` waiting only for ``sa_en`` to pass an NMOS threshold, at ss and -40 C the
+       isolation switches opened 557 ps before the cross-coupling switches reached 10 uS, so
+       the order was a race rather than an interlock.
+     - risks offset_sigma at sf and the slow, cold crossing
+     - The ``iso`` driver now takes the isolation command and ``sa_en`` seen high by its
+       far-end inverter, through a NOR2.
+     - The review's probe deck at every corner and ss at -40 C: the cross-coupling switches
+       reach 10 uS 114 ps (ff) to 226 ps (ss) before ``iso`` opens. ``offset --samples 40``
+       at every corner after the change: see the design notes.
+   * - U2
+     - With the pull-down stacked under an ``sa_en`` device, ``iso`` floated while the
+       isolation command rose, and the edge lifted it to 1.66 V and ``vb_iso`` to 1.67 V at ff,
+       above the 1.65 V bound of R1.
+     - risks R1's bound
+     - As U1, ``iso`` is driven at every moment.
+     - ``boost_levels --corner ff``: highest node 1.595 V (``vb_iso``), highest device pair
+       1.595 V.
+   * - U3
+     - ``boost_levels`` still probed a node of the phase driver that the change removed, so it
+       stopped with an error.
+     - cost and quality (R1's covering bench)
+     - The bench follows the new driver.
+     - ``boost_levels --corner ff`` runs, as in U2.
+   * - U4
+     - Precharge is still started by ``sa_en`` alone, and now follows the opening of ``iso``
+       by only 60 ps at ff (114 to 135 ps at sf and ss with -40 C), so a slower ``iso`` could
+       let precharge lift the inputs of a latch that is still deciding.
+     - risks the read rows
+     - Open. Precharge should wait for ``iso`` seen low.
+     - The review's probe deck at ff, tt, ss, fs, sf and ss with -40 C.
+
