@@ -126,7 +126,21 @@ layout_rules of `signoff/piste_sense.toml`.
 | VSS | ground | |
 
 The benches run with RCNT = 0 (two replica cells) and load every Q with 10 fF of wire and a kit
-flip-flop D pin.
+flip-flop D pin. RCNT = 0 is the recommended count, because every row is verified with it. The
+larger counts trim SA_EN only slightly, since the low mux output stops near 0.47 V and holds
+about 600 mV between the mux outputs at SA_EN whatever the count. Their offset has not been
+measured.
+
+| RCNT | Replica cells | Access at ss | Least differential at SA_EN, ss | Access at ff | Least differential, ff |
+|---|---|---|---|---|---|
+| 0 | 2 | 3.666 ns | 614 mV | 1.851 ns | 828 mV |
+| 1 | 4 | 3.548 ns | 604 mV | 1.815 ns | 817 mV |
+| 2 | 6 | 3.508 ns | 598 mV | 1.805 ns | 811 mV |
+| 3 | 8 | 3.496 ns | 598 mV | 1.800 ns | 812 mV |
+
+The table comes from the schematic (`replica_timing`, runs/sim/2026-12-24_replica_timing_{ss,ff}_rcnt{0,1,2,3}), on the
+design before `iso` was made to wait for `sa_en`, which moved the access at ss with RCNT = 0 from
+3.67 to 3.57 ns.
 
 ## Stopped clock
 
