@@ -58,15 +58,15 @@ ROWS = [
     "pwell",
     "ptap",
     [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
-     ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
-     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
-    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xaz1.xd", "n", 0.2, 0.13, "in1", "azb", "in1", 2.05, "l"),
      ("xsa.xaz2.xd", "n", 0.2, 0.13, "in2", "azb", "in2", 4.15, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xiso1.xs", "n", 0.4, 0.13, "top1", "iso", "in1", 2.05, "l"),
+     ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
+     ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xiso1.xs", "n", 0.4, 0.13, "in1", "iso", "top1", 2.05, "l"),
      ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
@@ -115,14 +115,25 @@ TRACKS = {
     "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
     "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
-    "top1": [2], "in1": [3], "sa_outb": [4], "iso": [5], "az": [6], "azb": [7], "sa_en": [8],
-    "sa_out": [9], "in2": [10], "top2": [11],
-    "rst_n": [3], "dlat": [5], "qb_int": [6], "q_int": [7], "set_n": [10], "q": [8],
-    "rst_mid": [2], "qb_mid": [2], "set_mid": [11], "q_mid": [11],
+    "top1": [2], "in1": [3], "iso": [4, 9], "sa_en": [4, 9], "sa_outb": [5], "azb": [6], "az": [7],
+    "sa_out": [8], "in2": [10], "top2": [11],
+    "rst_n": [2], "qb_int": [3], "q": [4, 9], "dlat": [6, 7], "q_int": [10], "set_n": [11],
+    "rst_mid": [5], "qb_mid": [5], "set_mid": [8], "q_mid": [8],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
-BALANCED = ["iso", "az", "azb", "sa_en"]
+BALANCED = {"iso": 1.4, "az": 1.95, "azb": 2.8}
+
+# sa_en gates sit in two rows, one per trunk, and a rail midway gives both trunks the same length
+MIDWAY = ["sa_en"]
+
+# vss fills the free stretches of the tracks between each inverter's input and output
+SHIELDS = [("vss", 4, "in1"), ("vss", 9, "in2")]
+
+# q gets a second trunk on the mirror track, joined to the first under the bottom tie, so that
+# its edge reaches both amplifier outputs alike
+JOINED = ["q"]
+
 TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
 BOTTOM_PORTS = ["q"]
 
@@ -166,7 +177,11 @@ class Slice:
         xt = TRACK[track]
         low, high = min(x, xt) - 0.1, max(x, xt) + 0.1
         if high - low < 0.5:
-            if low < PITCH / 2:
+            if x < xt - 0.01 and high >= 0.5:
+                low = high - 0.5
+            elif x > xt + 0.01 and low <= PITCH - 0.5:
+                high = low + 0.5
+            elif low < PITCH / 2:
                 high = low + 0.5
             else:
                 low = high - 0.5
@@ -290,14 +305,18 @@ class Slice:
 
         # the amplifier's switch lines get one rail under each capacitor, at equal distances
         # from the middle of the pair, so that their edges kick both plates alike
-        for offset, net in zip((1.0, 1.6, 2.2, 2.8), BALANCED):
-            self.rail(net, self.middle + offset)
+        for net, offset in BALANCED.items():
             self.rail(net, self.middle - offset)
+            self.rail(net, self.middle + offset)
 
         # other control rails at the first row that uses each line
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
             if net in BALANCED:
+                continue
+            if net in MIDWAY:
+                gate_ys = [gate_y for gate_y, _, _, gates in levels if net in gates]
+                self.rail(net, sum(gate_ys) / len(gate_ys))
                 continue
             for gate_y, low_y, high_y, gates in levels:
                 if net not in gates:
@@ -309,6 +328,16 @@ class Slice:
                     break
             else:
                 raise SystemExit(f"no room for the {net} rail")
+
+        # second trunks
+        for net in JOINED:
+            first, second = TRACKS[net]
+            y = min(self.rails["vss"])
+            self.box("metal2", TRACK[first] - 0.1, y - 0.145, TRACK[second] + 0.1, y + 0.145, net)
+            ys = self.ends[(net, first)] + [y]
+            for track in (first, second):
+                self.square("via2", TRACK[track], y, 0.19)
+                self.ends[(net, track)] = list(ys)
 
         # trunks
         for net, ys in self.rails.items():
@@ -328,6 +357,23 @@ class Slice:
             if high - low < 0.75:
                 low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
             self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+
+        # shields
+        for net, track, beside in SHIELDS:
+            x = TRACK[track]
+            ys = self.ends[(beside, TRACKS[beside][0])]
+            low, high = min(ys) - 0.15, max(ys) + 1.0
+            taken = sorted((box.bottom, box.top) for layer, box, _ in self.wires
+                           if layer == "metal3" and abs(box.center().x - x) < 0.01)
+            edges = [low] + [y for span in taken for y in span] + [high]
+            edges = [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
+            for bottom, top in edges:
+                bottom, top = max(bottom + SPACE["metal3"], low), min(top - SPACE["metal3"], high)
+                taps = [y for y in self.rails[net] if bottom + 0.15 < y < top - 0.15]
+                if top - bottom > 1.0 and taps:
+                    self.box("metal3", x - 0.1, bottom, x + 0.1, top, net)
+                    for y in taps:
+                        self.square("via3", x, y, 0.19)
 
     def capacitors(self, top):
         island_top = top - 2.3

@@ -90,11 +90,55 @@ join the next slice by abutment.
 The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both
 ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) are stacked over the
 amplifier, with the isolation row midway between them so that both top plates have trunks of
-about equal length. Each switch line of the amplifier (iso, az, azb, sa_en) has one rail under
-each capacitor at the same distance from the middle of the pair, so that an edge of these lines
-kicks both bottom plates alike. A kick on one plate alone after the auto-zero phase would read as
-an offset. The pMOS of each amplifier inverter is drawn as two parallel 0.8 um devices,
-which LVS merges.
+about equal length. The iso, az and azb lines each have one rail under each capacitor at the same
+distance from the middle of the pair, so that an edge of these lines kicks both bottom plates
+alike. A kick on one plate alone after the auto-zero phase would read as an offset. The sa_en
+rail lies midway between the two cross-coupling rows. The pMOS of each amplifier inverter is
+drawn as two parallel 0.8 um devices, which LVS merges.
+
+The Metal3 tracks keep each inverter's input away from its own output, because any capacitance
+between them is multiplied by the inverter's gain. Across the amplifier they run as follows,
+from the left edge to the centre, and mirrored on the right.
+
+| Tracks | Amplifier rows | Data latch rows |
+|---|---|---|
+| 2 and 11 | top1, top2 | rst_n, set_n |
+| 3 and 10 | in1, in2 | qb_int, q_int |
+| 4 and 9 | iso, sa_en and vss on both | q on both |
+| 5 and 8 | sa_outb, sa_out | sa_outb, sa_out |
+| 6 and 7 | azb, az | dlat on both |
+
+The vss pieces fill the rest of tracks 4 and 9 along the inputs. The iso, sa_en, dlat and q
+lines have a trunk on each side, so their edges reach both inputs or both outputs alike. The two
+q trunks are joined under the bottom tie. The az and azb trunks have no mirror track left, so
+azb runs beside sa_outb and az beside sa_out. This costs some offset, which the figures below
+include.
+
+The extracted slice (`signoff extract signoff/sense_slice.toml sense_slice`) has the following
+couplings, summed per pair of nets from `build/extracted/sense_slice.spice`. The offset figures
+are from the offset bench at tt without mismatch, on a trial copy of the project in which
+`signoff/piste_sense.toml` lists the drawn slice as a cell (run files
+`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks.txt` and
+`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks_mc8.txt`).
+
+| Extracted figure | Before the track change | Now |
+|---|---|---|
+| in1 to sa_outb, in2 to sa_out | 3.38, 3.35 fF | 0.26, 0.37 fF |
+| sa_out to set_n, sa_outb to rst_n | 3.10, 3.10 fF | 0.34, 0.34 fF |
+| sa_out to sa_en, sa_outb to sa_en | 1.65, 0.23 fF | 0.33, 0.34 fF |
+| sa_out to dlat, sa_outb to dlat | 0.14, 2.49 fF | 2.52, 2.52 fF |
+| bl_mx to blb_mx | 3.41 fF | 3.41 fF |
+| total on sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF |
+| total on in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF |
+| pre_gain at tt | 1.46 | 1.81 |
+| offset at tt, no mismatch | 8.5 mV | -2.5 mV |
+
+With eight mismatch samples at tt the offset of the extracted slice ranges from -11.5 to 7.7 mV,
+a sigma of 6.6 mV, above the 5 mV of the offset_sigma row. The schematic gives a pre_gain of 4.5
+on the same bench (`runs/sim/2026-12-24_offset_tt_extracted_slice.txt`). The remaining loss is
+expected to come mostly from the total capacitance on each output, which the 31 um run from the
+amplifier to the data latch sets. The bl_mx and blb_mx trunks still run on neighbouring tracks
+through the mux rows, where no track is free for a shield.
 
 | Ports | Layer | Place |
 |---|---|---|
