@@ -177,7 +177,13 @@ to ground. With the inverter's gain near 26 this Miller capacitance cut the pre-
 ``sa_en``, 2.49 fF from ``sa_outb`` to ``dlat``) and 3.1 fF each to the data latch's inner nodes,
 which gave an offset of 8.5 mV without mismatch against 0.48 mV for the schematic
 (``runs/sim/2026-12-24_offset_tt_extracted_slice``). The extraction is therefore not yet used by
-the macro, and the trunks of each inverter's input and output are to be separated and shielded.
+the macro. A second cut put each inverter's input away from its own output (0.26 and 0.37 fF)
+and gave both outputs the same neighbours, which raised the pre-gain only to 1.81 and left an
+offset of -2.5 mV without mismatch and a sigma of 6.6 mV over eight samples at tt
+(``runs/sim/2026-12-24_offset_tt_extracted_slice_tracks`` and ``_mc8``). Each output still
+carries about 11 fF over its 31 um run to the data latch, against the 1.4 fF that the schematic
+estimates, so the schematic's offset figures hold only for a slice drawn with far shorter output
+wires or with a buffer between the amplifier and the data latch.
 
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
