@@ -41,8 +41,8 @@ yet, are listed in `signoff/pending`.
 | Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/sim/2026-12-24_macro_pattern_tt |
 | Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_checker_{tt,ss,ff,sf,fs} |
 | Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_inverse_{tt,ss,ff,sf,fs} |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.57 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_phase_order |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 555 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_phase_order |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 544 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
 | Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/sim/2026-12-24_macro_checker_tt |
 | Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.96 mV (2.65 to 3.96 mV over the five corners) | sf | schematic | runs/offset/attempt5_phase_order |
 | Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.81 mV | tt | schematic | runs/offset/attempt5_phase_order |
