@@ -159,6 +159,18 @@ After the change 40 samples give 2.81 mV at tt, 2.65 mV at ss, 2.95 mV at ff, 3.
 access fell from 3.67 to 3.57 ns because ``sa_en`` no longer waits for ``iso``
 (``runs/sim/2026-12-24_macro_checker_ss_phase_order``).
 
+A review of that change found that at ss with -40 C the isolation switches still opened about
+0.5 ns before the cross-coupling switches conducted, because the stacked pull-down let ``iso``
+fall once ``sa_en`` passed an NMOS threshold, far below the gate voltage the switches need, and
+that ``iso`` floated meanwhile and was lifted to 1.66 V at ff. The ``iso`` driver now takes the
+isolation command and ``sa_en`` seen high by its far-end inverter through a NOR2, so ``iso`` is
+always driven and opens 114 to 226 ps after the cross-coupling switches reach 10 uS at every
+corner (``runs/sim/2026-12-24_order_probe_iso_driven``). Over 40 samples the offset is then
+2.01 mV at tt, 1.92 mV at ss, 2.16 mV at ff, 3.23 mV at sf and 2.05 mV at fs
+(``runs/offset/attempt6_iso_driven``), the access at ss 3.52 ns
+(``runs/sim/2026-12-24_macro_checker_ss_iso_driven``), and the highest boosted node at ff
+1.595 V (``runs/sim/2026-12-24_boost_levels_ff_iso_driven``).
+
 Offset bench current five times its scale
 -----------------------------------------
 The bench current that stands in for the cell was sized at 0.15 uA per mV of span, which gave

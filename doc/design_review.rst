@@ -136,9 +136,9 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
        switches' charge before ``sa_en`` rose. ``iso`` now falls only after ``sa_en`` has
        passed a threshold, so the latch starts from the auto-zeroed state.
      - ``offset_split --corner tt --samples 16`` (``runs/offset/2026-12-24_split_tt``).
-       ``offset --samples 40`` after the change: 2.65 mV (ss) to 3.96 mV (sf), 2.81 mV at tt
-       against 9.84 mV for the latch, a ratio of 0.29 (``runs/offset/attempt5_phase_order``).
-       ``macro_checker --corner ss``: no error, access 3.57 ns.
+       ``offset --samples 40`` after the change and U1: 1.92 mV (ss) to 3.23 mV (sf), 2.01 mV
+       at tt against 9.84 mV for the latch, a ratio of 0.20 (``runs/offset/attempt6_iso_driven``).
+       ``macro_checker --corner ss``: no error, access 3.52 ns.
    * - T2
      - The bisection spanned plus and minus 20 mV, about 2.5 sigma of the amplifier and 2 sigma
        of the latch, so a sample beyond it printed no offset and failed the whole run.
@@ -187,8 +187,8 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
      - The ``iso`` driver now takes the isolation command and ``sa_en`` seen high by its
        far-end inverter, through a NOR2.
      - The review's probe deck at every corner and ss at -40 C: the cross-coupling switches
-       reach 10 uS 114 ps (ff) to 226 ps (ss) before ``iso`` opens. ``offset --samples 40``
-       at every corner after the change: see the design notes.
+       reach 10 uS 114 ps (ff) to 226 ps (ss) before ``iso`` opens. ``offset --samples 40``:
+       1.92 to 3.23 mV over the corners.
    * - U2
      - With the pull-down stacked under an ``sa_en`` device, ``iso`` floated while the
        isolation command rose, and the edge lifted it to 1.66 V and ``vb_iso`` to 1.67 V at ff,

@@ -31,7 +31,7 @@ Every figure below comes from the schematic netlists in `netlist/` simulated by 
 on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
 The macro benches still simulate the schematic slice, and the model is not built. The offset
 rows and the access at ss were run after the change that lets `iso` fall only once `sa_en`
-has risen. The other read rows, read energy and the auto-zero rows name runs made before it,
+has risen (the latch's figure before its last step, which does not touch the latch). The other read rows, read energy and the auto-zero rows name runs made before it,
 which the whole CI run repeats. Each run is recorded under `runs/` with the command that made
 it, and `runs/ci/` holds the table of the whole CI run. Rows not met, and every part not built
 yet, are listed in `signoff/pending`.
@@ -44,11 +44,11 @@ yet, are listed in `signoff/pending`.
 | Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
 | Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 544 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
 | Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/sim/2026-12-24_macro_checker_tt |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.96 mV (2.65 to 3.96 mV over the five corners) | sf | schematic | runs/offset/attempt5_phase_order |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.81 mV | tt | schematic | runs/offset/attempt5_phase_order |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.23 mV (1.92 to 3.23 mV over the five corners) | sf | schematic | runs/offset/attempt6_iso_driven |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.01 mV | tt | schematic | runs/offset/attempt6_iso_driven |
 | Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.84 mV | tt | schematic | runs/offset/attempt5_phase_order |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.29 | tt | schematic | runs/offset/attempt5_phase_order |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.96 mV, missed at sf (2.65 to 2.95 mV elsewhere) | sf | schematic | runs/offset/attempt5_phase_order |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.20 (2.01 against 9.84 mV) | tt | schematic | runs/offset/attempt6_iso_driven and attempt5_phase_order |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.23 mV, missed at sf (1.92 to 2.16 mV elsewhere) | sf | schematic | runs/offset/attempt6_iso_driven |
 | Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.66 mV | ss, -40 C | schematic | runs/sim/2026-12-24_az_settle_ss_m40 |
 | Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.034 mV | ss | schematic | runs/sim/2026-12-24_az_settle_{tt,ss,ff,sf,fs} |
 | Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/sim/2026-12-24_az_loop_{tt,ss,ff,sf,fs} |
