@@ -177,8 +177,10 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
      - cost and quality, a time-out fails rows
      - KLU in the macro and offset decks, and 7 offset trials per sample instead of 10.
      - ``macro_checker --corner ss``: identical figures with KLU, 1051 s of CPU against 1254 s
-       without it, side by side on a loaded machine. Offset samples: about 50 s each instead of
-       100 s. The whole CI time is in ``runs/ci``.
+       without it, side by side on a loaded machine. The whole CI took 3095 s, with offset
+       samples at 42 s each instead of about 100 s, but the checkerboard and inverse runs at ff
+       took 1218 and 1220 s, so both the 40 min and the 20 min aims are still missed
+       (``runs/ci/2026-12-24_ci_run_2``).
    * - U1
      - With ``iso`` waiting only for ``sa_en`` to pass an NMOS threshold, at ss and -40 C the
        isolation switches opened 557 ps before the cross-coupling switches reached 10 uS, so

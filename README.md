@@ -29,30 +29,28 @@ through d_cosim, produces the phases from the clock and the replica.
 
 Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`
 on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
-The macro benches still simulate the schematic slice, and the model is not built. The offset
-rows and the access at ss were run after the change that lets `iso` fall only once `sa_en`
-has risen (the latch's figure before its last step, which does not touch the latch). The other read rows, read energy and the auto-zero rows name runs made before it,
-which the whole CI run repeats. Each run is recorded under `runs/` with the command that made
-it, and `runs/ci/` holds the table of the whole CI run. Rows not met, and every part not built
+The macro benches still simulate the schematic slice, and the model is not built. The rows of
+the specification name the whole CI run of the design as it stands, in which `iso` falls only once
+`sa_en` has risen. Each run is recorded under `runs/` with the command that made it. Rows not met, and every part not built
 yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/sim/2026-12-24_macro_pattern_tt |
-| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_checker_{tt,ss,ff,sf,fs} |
-| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/sim/2026-12-24_macro_inverse_{tt,ss,ff,sf,fs} |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 544 mV | ss | schematic | runs/sim/2026-12-24_macro_checker_ss_iso_driven |
-| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/sim/2026-12-24_macro_checker_tt |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.23 mV (1.92 to 3.23 mV over the five corners) | sf | schematic | runs/offset/attempt6_iso_driven |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.01 mV | tt | schematic | runs/offset/attempt6_iso_driven |
-| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.84 mV | tt | schematic | runs/offset/attempt5_phase_order |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.20 (2.01 against 9.84 mV) | tt | schematic | runs/offset/attempt6_iso_driven and attempt5_phase_order |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.23 mV, missed at sf (1.92 to 2.16 mV elsewhere) | sf | schematic | runs/offset/attempt6_iso_driven |
-| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.66 mV | ss, -40 C | schematic | runs/sim/2026-12-24_az_settle_ss_m40 |
-| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.034 mV | ss | schematic | runs/sim/2026-12-24_az_settle_{tt,ss,ff,sf,fs} |
-| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/sim/2026-12-24_az_loop_{tt,ss,ff,sf,fs} |
-| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/sim/2026-12-24_az_settle_ss |
+| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 544 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.23 mV (1.92 to 3.23 mV over the five corners) | sf | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.01 mV | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.79 mV | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.20 (2.01 against 9.79 mV) | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.23 mV, missed at sf (1.92 to 2.16 mV elsewhere) | sf | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.10 mV | ss, -40 C | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.019 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
 | Model access time against transistors (model_agreement) | at most 10% | not built, pending |  |  |  |
 | SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | not built |  |  |  |
 | Sequencer testbench failures (sequencer_function) | 0 | not built, pending |  |  |  |
