@@ -43,7 +43,7 @@ xba4 a_q4 low vdd 0 sg13g2_buf_2
 * phase driver, replica and row 0
 xpd az_req wl_req rd_req wr_req lat_req pre_req a_q0 rbl_done done
 + pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 pdec_en wl_en rwl rpre_n vdd 0 phase_driver
-xrep rwl rpre_n 0 vdd rbl rbl_done vdd 0 replica_column
+xrep rwl rpre_n vdd vdd rbl rbl_done vdd 0 replica_column
 xrd a_q1 a_q2 a_q3 a_q4 pdec_en wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 xwpe pdec_en 0 cparasitic c=5.12f

@@ -3,9 +3,9 @@
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* count of two replica cells, the longest pre-amplification window
-rrcnt0 rcnt0 0 1k
-rrcnt1 rcnt1 0 1k
+* RCNT = 3, eight replica cells, the recommended count
+rrcnt0 rcnt0 vddd 1k
+rrcnt1 rcnt1 vddd 1k
 
 xdut clk rst_n ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 rcnt0 rcnt1
 + q0 q1 q2 q3 q4 q5 q6 q7 vdda vddd 0 piste_sense

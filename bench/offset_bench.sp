@@ -52,11 +52,11 @@ xblat lat_req low vdd 0 sg13g2_buf_2
 xbpre pre_req prr vdd 0 sg13g2_buf_2
 xba0 a_q0 low vdd 0 sg13g2_buf_2
 
-* phase driver, replica with its count of two cells, and the rest of the eight slices
+* phase driver, replica at RCNT = 3, and the rest of the eight slices
 xpd az_req wl_req rd_req wr_req lat_req pre_req a_q0 rbl_done done
 + pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 pdec_en wl_en rwl rpre_n vdd 0 phase_driver
 .ic v(done)=0 v(xpd.vb_az)={vdd} v(xpd.vb_iso)={vdd} v(xpd.vb_sa)={vdd}
-xrep rwl rpre_n 0 0 rbl rbl_done vdd 0 replica_column
+xrep rwl rpre_n vdd vdd rbl rbl_done vdd 0 replica_column
 xothers pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 vdd 0 other_slices count=7
 xwpe pdec_en 0 cparasitic c=30f
 xwwe wl_en 0 cparasitic c=45f

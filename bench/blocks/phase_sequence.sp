@@ -92,8 +92,8 @@ xl13 wl13 vdd 0 wl_load
 xl14 wl14 vdd 0 wl_load
 xl15 wl15 vdd 0 wl_load
 
-* replica column, six cells
-xrep rwl rpre_n 0 vdd rbl rbl_flag vdd 0 replica_column
+* replica column, eight cells (RCNT = 3)
+xrep rwl rpre_n vdd vdd rbl rbl_flag vdd 0 replica_column
 
 .ic v(done)=0 v(xpd.vb_az)={vdd} v(xpd.vb_iso)={vdd} v(xpd.vb_sa)={vdd}
 
