@@ -197,6 +197,19 @@ carries about 11 fF over its 31 um run to the data latch, against the 1.4 fF tha
 estimates, so the schematic's offset figures hold only for a slice drawn with far shorter output
 wires or with a buffer between the amplifier and the data latch.
 
+Phase-driver benches without an operating point at ss and -40 C
+----------------------------------------------------------------
+At ss, 1.08 V and -40 C ``phase_sequence`` and ``boost_levels`` stopped at the operating point:
+gmin stepping, source stepping and the transient start all failed with the default sparse
+solver, so the phase driver's order and boost levels were unchecked there. Both decks now use
+KLU, as the macro and offset decks already did, and both run at that crossing. The order holds
+(``az`` falls 255 ps before ``wl_en`` rises, ``sa_en`` rises 370 ps after ``rbl_done`` and 406 ps
+before ``iso`` falls, precharge returns 486 ps after ``sa_en``), and the boosted lines peak at
+1.36 V, with 172 mV of boost on ``az``
+(``runs/sim/2026-12-24_crossings_ss_cold_klu``, schematic, RCNT = 3). ``replica_delay`` and
+``column_read`` also ran at the four crossings without a flipped cell, with a least bitline
+differential of 462 mV at ss and -40 C (``runs/sim/2026-12-24_crossings_replica_column``).
+
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
 ``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling

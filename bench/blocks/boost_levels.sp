@@ -90,6 +90,9 @@ xrep rwl rpre_n vdd vdd rbl rbl_flag vdd 0 replica_column
 
 .ic v(done)=0 v(xpd.vb_az)={vdd} v(xpd.vb_iso)={vdd} v(xpd.vb_sa)={vdd}
 
+* the sparse solver found no operating point at ss and -40 C; KLU does
+.options klu
+
 .control
 save vdd clk az iso sa_en eq_n mux0_n mux1_n rbl_done xpd.az_off xpd.iso_cmd xpd.sa_arm_n xpd.iso_off
 + xpd.iso_keep xpd.vb_az xpd.vb_iso xpd.vb_sa

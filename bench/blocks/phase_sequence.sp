@@ -97,6 +97,9 @@ xrep rwl rpre_n vdd vdd rbl rbl_flag vdd 0 replica_column
 
 .ic v(done)=0 v(xpd.vb_az)={vdd} v(xpd.vb_iso)={vdd} v(xpd.vb_sa)={vdd}
 
+* the sparse solver found no operating point at ss and -40 C; KLU does
+.options klu
+
 .control
 save clk rst_n az_req wl_req pre_req pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1
 + pdec_en wl_en rwl rpre_n rbl_done done wl5 wl10 vdd vpd#branch
