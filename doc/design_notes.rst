@@ -197,6 +197,48 @@ carries about 11 fF over its 31 um run to the data latch, against the 1.4 fF tha
 estimates, so the schematic's offset figures hold only for a slice drawn with far shorter output
 wires or with a buffer between the amplifier and the data latch.
 
+Third cut of the drawn slice kept none of its trials
+----------------------------------------------------
+The macro configuration now simulates the extraction of the second cut. With the replica at
+``RCNT`` = 3 that extraction gives at tt a pre-gain of 2.31, an offset of -1.0 mV without mismatch
+and a sigma of 2.5 mV over eight samples with seed 1
+(``runs/sim/2026-12-24_offset_tt_extracted_slice_macro``); the figures of the entry above were
+taken with the replica at ``RCNT`` = 0. Trials for a third cut moved the data latch's input
+devices into the amplifier's wells, beside the inverter pair. The best of them shortened each
+output run from 30.7 to 18.1 um and cut its wiring from 10.9 to 7.8 fF, but raised the pre-gain
+only to 2.61 and moved the offset without mismatch to -7.5 mV
+(``runs/sim/2026-12-24_offset_tt_extracted_slice_third_cut``, extracted). Two causes:
+
+- With one device to a row on the 6.4 um pitch, each input and output trunk runs over every row
+  from the auto-zero switches to the inverter pmos, about 15 um. A latch row placed beside the
+  pair lies on that run, so the inputs gained what the outputs lost (8.6 and 9.0 fF against 7.6
+  and 8.0 fF). The sensitivity runs of the same record, on the schematic without wiring, give a
+  pre-gain of 5.74, 3.04 with 8 fF more on each output, 3.80 with 8 fF more on each input and
+  4.98 with 0.3 fF from each input to its own output. A pre-gain of 3.5 thus needs about 3 fF or
+  less on each output and each input, far below what this row plan leaves.
+- ``az`` and ``azb`` run on the two tracks between the outputs, ``az`` beside ``sa_out`` alone and
+  ``azb`` beside ``sa_outb`` alone (1.03 and 1.12 fF), so the end of auto-zero pushes the outputs
+  apart: 0.475 V against 0.525 V at that edge in the nominal run of the second cut. Swapping the
+  two tracks moved the offset from -7.5 to -19.3 mV, so this alone is worth about 6 mV either way,
+  and the second cut's small offset is a cancellation of such terms rather than a balance.
+
+Removing the Vss shields beside the inputs raised the pre-gain a little (2.65) but doubled the
+coupling from each input to its own output and gave -16.3 mV. No trial met the pre-gain of 3.5,
+so the second cut stays. Not tried yet: the inverter and its switches two to a row, whose metal2
+stubs the script's one-row plan cannot keep apart at this pitch, and ``az`` and ``azb`` each on a
+mirrored pair of tracks that both outputs see alike, for which the isolation line needs tracks 2
+and 11, now held by the capacitor islands' trunks.
+
+Benches set the data latch by its hierarchical name
+---------------------------------------------------
+Once the macro configuration simulated the slice's extraction, ``az_settle`` stopped in ngspice
+on its ``.ic`` of ``v(xone.xs.xdl.q_int)``: the extraction is flat and names that net
+``xdl_q_int``. ``az_settle`` and the macro benches' start states (written by ``piste.patterns``)
+now use the flat names, and ``az_settle`` then ran at tt
+(``runs/sim/2026-12-24_offset_tt_extracted_slice_macro``, extracted). The macro benches were not
+run with the new names. The block benches under ``bench/blocks`` still use the hierarchical names
+and were not changed.
+
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
 ``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling
