@@ -95,12 +95,20 @@ set step = 0
 set pregain = none
 set mid = 0
 
+set center = 0
+set growth = 4
+set probe = 0
+
 * The split at sa_en is linear in the bench current. Trial 0 runs at level 0 and trial 1 at
-* 0.1 towards the other decision, about 4 mV of split at tt, which brackets most samples of
-* the auto-zeroed amplifier at once. While no bracket is found the reach from level 0 grows
-* fourfold, up to plus and minus span mV of split, and once the two closest trials of
-* opposite decision lie within twice the reach the search bisects. Each trial starts from a
-* fresh operating point; tran starts a new plot, so the loop state is kept in shell
+* 0.1 towards the other decision, about 4 mV of split at tt. Where both trials leave the
+* pre-amplified spread at iso linear (pre-gain between 1 and 20, spread under 0.2 V), trial 2
+* runs at the level where that spread crosses zero. The latch stage leaves the threshold up
+* to about 0.8 mV of split from there, so the reach around this guess starts at 0.48 mV and
+* doubles up to 1 mV, then grows fourfold. Otherwise, as for the conventional latch, the reach
+* starts at 0.1 around level 0 and grows fourfold. The reach grows until the threshold is
+* bracketed or the reach covers plus and minus span mV of split, and once the two closest
+* trials of opposite decision lie within twice the reach the search bisects. Each trial starts
+* from a fresh operating point; tran starts a new plot, so the loop state is kept in shell
 * variables. The search stops once two trials of opposite decision lie at most 0.25 mV apart
 * in the split seen at sa_en, or after 14 trials.
 while $gap gt 0.25
@@ -143,17 +151,35 @@ while $gap gt 0.25
     let first_reach = abs($mid)
     set lo_range = $&lo_range
     set hi_range = $&hi_range
+    set scale = $&scale
     set reach = $&first_reach
+    let linear = (gain gt 1) * (gain lt 20) * (abs($first_spread) lt 0.2) * (abs(spread_iso) lt 0.2)
+    if linear gt 0
+      let guess = $mid*$first_spread/($first_spread - spread_iso)
+      let guess = max(min(guess, hi_range), lo_range)
+      let fine = 0.48e-3/scale
+      set center = $&guess
+      set reach = $&fine
+      set growth = 2
+      set probe = 1
+    end
   end
 
+  * keep the closest trial of each decision
   if decision gt half
-    set hi = $mid
-    set split_hi = $&split_sa
-    set have_hi = 1
+    let closer = (1 - $have_hi) + ($mid lt $hi)
+    if closer gt 0
+      set hi = $mid
+      set split_hi = $&split_sa
+      set have_hi = 1
+    end
   else
-    set lo = $mid
-    set split_lo = $&split_sa
-    set have_lo = 1
+    let closer = (1 - $have_lo) + ($mid gt $lo)
+    if closer gt 0
+      set lo = $mid
+      set split_lo = $&split_sa
+      set have_lo = 1
+    end
   end
   if $have_lo eq 1
     if $have_hi eq 1
@@ -169,47 +195,65 @@ while $gap gt 0.25
       set mid = 0.1
     end
   end
-  if $step ge 1
-    set chosen = 0
-    while $chosen eq 0
-      let below = max(-$reach, $lo_range)
-      let above = min($reach, $hi_range)
-      let slack = 0.01*$reach
-      set chosen = 1
-      let wide = 1
-      if $have_lo eq 1
-        if $have_hi eq 1
-          let wide = ($hi - $lo) gt 2.001*$reach
-        end
+  if $probe eq 1
+    let inside = $center
+    if $have_lo eq 1
+      if $have_hi eq 1
+        let inside = max(min($center, $hi), $lo)
       end
-      if wide eq 0
-        let middle = ($lo + $hi)/2
-        set mid = $&middle
-      else
-        let past_hi = 0
-        let past_lo = 0
-        let low_known = 0
-        if $have_hi eq 1
-          let past_hi = $hi le below + slack
-        end
+    end
+    set mid = $&inside
+    set center = $&inside
+    set probe = 0
+  else
+    if $step ge 1
+      set chosen = 0
+      while $chosen eq 0
+        let below = max($center - $reach, $lo_range)
+        let above = min($center + $reach, $hi_range)
+        let slack = 0.01*$reach
+        set chosen = 1
+        let wide = 1
         if $have_lo eq 1
-          let past_lo = $lo ge above - slack
-          let low_known = $lo ge below - slack
-        end
-        let beyond = $reach gt max(abs($lo_range), abs($hi_range))
-        if past_hi + past_lo gt 0
-          let wider = 4*$reach
-          set reach = $&wider
-          set chosen = 0
-          if beyond gt 0
-            set chosen = 1
-            set step = 13
+          if $have_hi eq 1
+            let wide = ($hi - $lo) gt 2.001*$reach
           end
+        end
+        if wide eq 0
+          let middle = ($lo + $hi)/2
+          set mid = $&middle
         else
-          if low_known eq 0
-            set mid = $&below
+          let past_hi = 0
+          let past_lo = 0
+          let low_known = 0
+          if $have_hi eq 1
+            let past_hi = $hi le below + slack
+          end
+          if $have_lo eq 1
+            let past_lo = $lo ge above - slack
+            let low_known = $lo ge below - slack
+          end
+          let beyond = $reach gt max($center - $lo_range, $hi_range - $center)
+          if past_hi + past_lo gt 0
+            let wider = $growth*$reach
+            set reach = $&wider
+            if $growth eq 2
+              let doubled = 1000*$reach*$scale
+              if doubled gt 0.9
+                set growth = 4
+              end
+            end
+            set chosen = 0
+            if beyond gt 0
+              set chosen = 1
+              set step = 13
+            end
           else
-            set mid = $&above
+            if low_known eq 0
+              set mid = $&below
+            else
+              set mid = $&above
+            end
           end
         end
       end

@@ -488,3 +488,28 @@ auto-zero. The checkerboard bench read without error with it at ss (3.45 ns) and
 (``runs/sim/2026-12-24_macro_checker_{ss,ff}_wide_request``), so its cost shows only in the offset
 bench. The change was taken back out. A shorter path to ``wl_en`` needs the interlock to wait for
 the far ends of those lines to settle, and the offset rows must then confirm it with samples.
+
+Offset search longer than it needs
+----------------------------------
+Every offset sample took seven trials, two to find the scale and five bisections from a 5 mV
+bracket, and each trial is a fresh operating point and an 18.5 ns transient.
+The pre-amplified spread at ``iso`` is linear in the bench current, so its zero, taken from the
+first two trials, was tried as the threshold. It misses by 0.1 to 0.5 mV of split at sf and by
+about 0.75 mV at ff, because the latch stage that follows the pre-amplifier keeps an offset of
+its own. The search therefore runs its third trial at that zero and widens from 0.48 mV until
+the decision changes. A first reach of 0.24 mV saved nothing at ff, where it needed three
+widenings. Over four samples the trials fell from 28 to 21 at sf and from 22 to 18 for three
+samples at ff, and the sigma at sf moved from 2.376 to 2.389 mV. Every bracket overlaps the one
+found before, so both searches hold the same threshold, and the offsets differ by no more than
+the half widths of the two brackets (``runs/sim/2026-12-24_offset_sf_guess``).
+
+The conventional latch has no pre-amplifier, and its outputs at ``iso`` are already regenerating
+(up to 0.6 V apart, a pre-gain reading of 75 to 82), so the zero says nothing there. The guess is
+used only where the pre-gain lies between 1 and 20 and both spreads are under 0.2 V, and the
+conventional latch keeps the search from level 0 with its figures unchanged
+(``runs/sim/2026-12-24_latch_offset_tt_guess``).
+
+A 0.5 ns step ceiling on the trial was tried as well. It saved under 1% of the CPU time of a
+seven-trial sample, because the trial's time goes to its edges, and it moved the split at
+``sa_en`` of the first two trials by up to 0.067 mV, so the ceiling stays at 50 ps
+(``runs/sim/2026-12-24_offset_sf_tmax500p``).
