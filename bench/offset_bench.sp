@@ -102,7 +102,7 @@ set probe = 0
 * The split at sa_en is linear in the bench current. Trial 0 runs at level 0 and trial 1 at
 * 0.1 towards the other decision, about 4 mV of split at tt. Where both trials leave the
 * pre-amplified spread at iso linear (pre-gain between 1 and 20, spread under 0.2 V), trial 2
-* runs at the level where that spread crosses zero. The latch stage leaves the threshold up
+* runs at the level where that spread crosses zero, unless trial 1 already lies beyond it. The latch stage leaves the threshold up
 * to about 0.8 mV of split from there, so the reach around this guess starts at 0.48 mV and
 * doubles up to 1 mV, then grows fourfold. Otherwise, as for the conventional latch, the reach
 * starts at 0.1 around level 0 and grows fourfold. The reach grows until the threshold is
@@ -195,17 +195,28 @@ while $gap gt 0.25
       set mid = 0.1
     end
   end
+  set choose = 1
   if $probe eq 1
     let inside = $center
+    let outside = 0
     if $have_lo eq 1
-      if $have_hi eq 1
-        let inside = max(min($center, $hi), $lo)
-      end
+      let outside = outside + (inside le $lo)
+      let inside = max(inside, $lo)
     end
-    set mid = $&inside
+    if $have_hi eq 1
+      let outside = outside + (inside ge $hi)
+      let inside = min(inside, $hi)
+    end
     set center = $&inside
     set probe = 0
-  else
+
+    * a guess beyond a trial already run is not run again; the reach starts from that trial
+    if outside eq 0
+      set mid = $&inside
+      set choose = 0
+    end
+  end
+  if $choose eq 1
     if $step ge 1
       set chosen = 0
       while $chosen eq 0

@@ -491,17 +491,19 @@ the far ends of those lines to settle, and the offset rows must then confirm it 
 
 Offset search longer than it needs
 ----------------------------------
-Every offset sample took seven trials, two to find the scale and five bisections from a 5 mV
-bracket, and each trial is a fresh operating point and an 18.5 ns transient.
-The pre-amplified spread at ``iso`` is linear in the bench current, so its zero, taken from the
+An offset sample took six to nine trials (seven at sf), two to find the scale and the rest
+bisections from a 5 mV bracket, and each trial is a fresh operating point and an 18.5 ns
+transient. The pre-amplified spread at ``iso`` is linear in the bench current, so its zero, taken from the
 first two trials, was tried as the threshold. It misses by 0.1 to 0.5 mV of split at sf and by
 about 0.75 mV at ff, because the latch stage that follows the pre-amplifier keeps an offset of
 its own. The search therefore runs its third trial at that zero and widens from 0.48 mV until
 the decision changes. A first reach of 0.24 mV saved nothing at ff, where it needed three
-widenings. Over four samples the trials fell from 28 to 21 at sf and from 22 to 18 for three
-samples at ff, and the sigma at sf moved from 2.376 to 2.389 mV. Every bracket overlaps the one
-found before, so both searches hold the same threshold, and the offsets differ by no more than
-the half widths of the two brackets (``runs/sim/2026-12-24_offset_sf_guess``).
+widenings, and a guess that trial 1 has already passed is not run, which brought one sample at tt
+from nine trials to four. Over the samples compared, the trials fell from 28 to 21 at sf (four samples),
+from 22 to 16 at ff and from 15 to 11 at tt (three and two samples), and the sigma at sf moved
+from 2.376 to 2.389 mV. Every bracket overlaps the one found before, so both searches hold the
+same threshold, and the offsets differ by no more than the half widths of the two brackets
+(``runs/sim/2026-12-24_offset_sf_guess``).
 
 The conventional latch has no pre-amplifier, and its outputs at ``iso`` are already regenerating
 (up to 0.6 V apart, a pre-gain reading of 75 to 82), so the zero says nothing there. The guess is
