@@ -515,3 +515,13 @@ A 0.5 ns step ceiling on the trial was tried as well. It saved under 1% of the C
 seven-trial sample, because the trial's time goes to its edges, and it moved the split at
 ``sa_en`` of the first two trials by up to 0.067 mV, so the ceiling stays at 50 ps
 (``runs/sim/2026-12-24_offset_sf_tmax500p``).
+
+Macro step ceiling
+------------------
+A step ceiling of 0.5 ns in place of 50 ps cut the iterations of the checkerboard bench at ff by
+a quarter over its first 60 ns, but it moved the access time by 6.5 ps, and a ceiling of 0.2 ns
+moved it by 8.8 ps, both beyond the 5 ps the comparison allows. The bit errors, bitline
+differential and read energy held. The change is not monotonic in the ceiling, so the access
+time carries a few picoseconds of time-point placement, and a ceiling above 50 ps needs a
+measure of the access that does not depend on it. The macro decks keep 50 ps
+(``runs/sim/2026-12-24_macro_checker_ff_tmax``).
