@@ -103,8 +103,7 @@ xload pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 vdd 0 oth
 .ic v(xzero.xc1.xr10.q)={vdd} v(xzero.xc1.xr10.qb)=0 v(xzero.xc1.xr11.q)=0 v(xzero.xc1.xr11.qb)={vdd}
 .ic v(xzero.xc1.xr12.q)={vdd} v(xzero.xc1.xr12.qb)=0 v(xzero.xc1.xr13.q)=0 v(xzero.xc1.xr13.qb)={vdd}
 .ic v(xzero.xc1.xr14.q)={vdd} v(xzero.xc1.xr14.qb)=0 v(xzero.xc1.xr15.q)=0 v(xzero.xc1.xr15.qb)={vdd}
-* inner nets of the slice carry the flat names of its extraction (xdl/q_int is xdl_q_int)
-.ic v(xone.xs.xdl_q_int)=0 v(xone.xs.xdl_qb_int)={vdd} v(xzero.xs.xdl_q_int)={vdd} v(xzero.xs.xdl_qb_int)=0
+.ic v(xone.xs.xdl.q_int)=0 v(xone.xs.xdl.qb_int)={vdd} v(xzero.xs.xdl.q_int)={vdd} v(xzero.xs.xdl.qb_int)=0
 .ic v(done)=0
 
 * switch, inverter current and gm at trip, on the real az line
@@ -125,23 +124,23 @@ xgp inp outp vgm 0 sense_inv
 xgm inm outm vgm 0 sense_inv
 
 .control
-save v(xone.xs.xsa_in1) v(xone.xs.xsa_in2) v(xzero.xs.xsa_in1) v(xzero.xs.xsa_in2)
+save v(xone.xs.xsa.in1) v(xone.xs.xsa.in2) v(xzero.xs.xsa.in1) v(xzero.xs.xsa.in2)
 + v(xone.q) v(xzero.q) v(az) v(tripf) v(vdd) v(iso) v(sa_en) v(wl0) v(xone.xs.bl_mx) v(xone.xs.blb_mx)
 + v(xone.xs.sa_out) v(xone.xs.sa_outb) i(vdsw) i(vfix) i(vop) i(vom)
 tran 5p 36n uic
 
-meas tran o1_pup find v(xone.xs.xsa_in1) at=5.1n
-meas tran o2_pup find v(xone.xs.xsa_in2) at=5.1n
-meas tran z1_pup find v(xzero.xs.xsa_in1) at=5.1n
-meas tran z2_pup find v(xzero.xs.xsa_in2) at=5.1n
-meas tran o1_end find v(xone.xs.xsa_in1) at=15.75n
-meas tran o2_end find v(xone.xs.xsa_in2) at=15.75n
-meas tran z1_end find v(xzero.xs.xsa_in1) at=15.75n
-meas tran z2_end find v(xzero.xs.xsa_in2) at=15.75n
-meas tran o1_set find v(xone.xs.xsa_in1) at=35.75n
-meas tran o2_set find v(xone.xs.xsa_in2) at=35.75n
-meas tran z1_set find v(xzero.xs.xsa_in1) at=35.75n
-meas tran z2_set find v(xzero.xs.xsa_in2) at=35.75n
+meas tran o1_pup find v(xone.xs.xsa.in1) at=5.1n
+meas tran o2_pup find v(xone.xs.xsa.in2) at=5.1n
+meas tran z1_pup find v(xzero.xs.xsa.in1) at=5.1n
+meas tran z2_pup find v(xzero.xs.xsa.in2) at=5.1n
+meas tran o1_end find v(xone.xs.xsa.in1) at=15.75n
+meas tran o2_end find v(xone.xs.xsa.in2) at=15.75n
+meas tran z1_end find v(xzero.xs.xsa.in1) at=15.75n
+meas tran z2_end find v(xzero.xs.xsa.in2) at=15.75n
+meas tran o1_set find v(xone.xs.xsa.in1) at=35.75n
+meas tran o2_set find v(xone.xs.xsa.in2) at=35.75n
+meas tran z1_set find v(xzero.xs.xsa.in1) at=35.75n
+meas tran z2_set find v(xzero.xs.xsa.in2) at=35.75n
 meas tran q_one find v(xone.q) at=10.5n
 meas tran q_zero find v(xzero.q) at=10.5n
 meas tran vddv find v(vdd) at=5n

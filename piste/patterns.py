@@ -14,8 +14,7 @@ SETUP = 4e-9
 EDGE = 100e-12
 SOURCE_OHMS = 500
 CELL_NODE = "xdut.xarray.xcol{column}.xr{row}.{node}"
-# the slice is simulated from its extraction, whose flat netlist names xdl/q_int as xdl_q_int
-LATCH_NODE = "xdut.xslice{bit}.xdl_{node}"
+LATCH_NODE = "xdut.xslice{bit}.xdl.{node}"
 PATTERNS = ("checker", "inverse", "pattern")
 
 

@@ -114,31 +114,33 @@ q trunks are joined under the bottom tie. The az and azb trunks have no mirror t
 azb runs beside sa_outb and az beside sa_out. This costs some offset, which the figures below
 include.
 
-The extracted slice (`signoff extract signoff/sense_slice.toml sense_slice`) has the following
+The macro configuration, `signoff/piste_sense.toml`, lists the drawn slice as a cell, so every
+macro and offset bench simulates its extraction (capacitance only) in place of the schematic
+slice. The extraction (`signoff extract signoff/sense_slice.toml sense_slice`) has the following
 couplings, summed per pair of nets from `build/extracted/sense_slice.spice`. The offset figures
-are from the offset bench at tt without mismatch, on a trial copy of the project in which
-`signoff/piste_sense.toml` lists the drawn slice as a cell (run files
-`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks.txt` and
-`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks_mc8.txt`).
+come from the offset bench at tt, with RCNT = 3 for the last column
+(`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks`, `_tracks_mc8` and `_macro`).
 
-| Extracted figure | Before the track change | Now |
-|---|---|---|
-| in1 to sa_outb, in2 to sa_out | 3.38, 3.35 fF | 0.26, 0.37 fF |
-| sa_out to set_n, sa_outb to rst_n | 3.10, 3.10 fF | 0.34, 0.34 fF |
-| sa_out to sa_en, sa_outb to sa_en | 1.65, 0.23 fF | 0.33, 0.34 fF |
-| sa_out to dlat, sa_outb to dlat | 0.14, 2.49 fF | 2.52, 2.52 fF |
-| bl_mx to blb_mx | 3.41 fF | 3.41 fF |
-| total on sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF |
-| total on in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF |
-| pre_gain at tt | 1.46 | 1.81 |
-| offset at tt, no mismatch | 8.5 mV | -2.5 mV |
+| Extracted figure | First cut | Second cut, RCNT = 0 | Second cut, RCNT = 3 |
+|---|---|---|---|
+| in1 to sa_outb, in2 to sa_out | 3.38, 3.35 fF | 0.26, 0.37 fF | same |
+| sa_out to set_n, sa_outb to rst_n | 3.10, 3.10 fF | 0.34, 0.34 fF | same |
+| sa_out to sa_en, sa_outb to sa_en | 1.65, 0.23 fF | 0.33, 0.34 fF | same |
+| sa_out to dlat, sa_outb to dlat | 0.14, 2.49 fF | 2.52, 2.52 fF | same |
+| bl_mx to blb_mx | 3.41 fF | 3.41 fF | same |
+| total on sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | same |
+| total on in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | same |
+| pre_gain at tt | 1.46 | 1.81 | 2.31 |
+| offset at tt, no mismatch | 8.5 mV | -2.5 mV | -1.0 mV |
+| offset sigma at tt, eight samples | not run | 6.6 mV | 2.5 mV |
 
-With eight mismatch samples at tt the offset of the extracted slice ranges from -11.5 to 7.7 mV,
-a sigma of 6.6 mV, above the 5 mV of the offset_sigma row. The schematic gives a pre_gain of 4.5
-on the same bench (`runs/sim/2026-12-24_offset_tt_extracted_slice.txt`). The remaining loss is
-expected to come mostly from the total capacitance on each output, which the 31 um run from the
-amplifier to the data latch sets. The bl_mx and blb_mx trunks still run on neighbouring tracks
-through the mux rows, where no track is free for a shield.
+The schematic gives a pre_gain of 4.5 on the same bench. The loss comes from the total
+capacitance on each inverter's input and output, which the trunks set: with one device to a row
+on the 6.4 um pitch, each trunk crosses every row from the auto-zero switches to the inverter
+pMOS. A third cut that moved the data latch's input devices beside the pair shortened the
+outputs but loaded the inputs, and was not kept (see the design notes). The block benches under
+`bench/blocks` that probe inside the slice (column_read, latch_read, replica_delay, slice_read,
+slice_sense, slice_write) use the schematic's hierarchical names and run with `--schematic`.
 
 | Ports | Layer | Place |
 |---|---|---|
