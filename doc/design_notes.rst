@@ -212,8 +212,7 @@ differential of 462 mV at ss and -40 C (``runs/sim/2026-12-24_crossings_replica_
 
 Third cut of the drawn slice kept none of its trials
 ----------------------------------------------------
-The macro configuration now simulates the extraction of the second cut. With the replica at
-``RCNT`` = 3 that extraction gives at tt a pre-gain of 2.31, an offset of -1.0 mV without mismatch
+With the replica at ``RCNT`` = 3 the extraction of the second cut gives at tt a pre-gain of 2.31, an offset of -1.0 mV without mismatch
 and a sigma of 2.5 mV over eight samples with seed 1
 (``runs/sim/2026-12-24_offset_tt_extracted_slice_macro``); the figures of the entry above were
 taken with the replica at ``RCNT`` = 0. Trials for a third cut moved the data latch's input
@@ -242,15 +241,23 @@ stubs the script's one-row plan cannot keep apart at this pitch, and ``az`` and 
 mirrored pair of tracks that both outputs see alike, for which the isolation line needs tracks 2
 and 11, now held by the capacitor islands' trunks.
 
-Benches set the data latch by its hierarchical name
----------------------------------------------------
-Once the macro configuration simulated the slice's extraction, ``az_settle`` stopped in ngspice
-on its ``.ic`` of ``v(xone.xs.xdl.q_int)``: the extraction is flat and names that net
-``xdl_q_int``. ``az_settle`` and the macro benches' start states (written by ``piste.patterns``)
-now use the flat names, and ``az_settle`` then ran at tt
-(``runs/sim/2026-12-24_offset_tt_extracted_slice_macro``, extracted). The macro benches were not
-run with the new names. The block benches under ``bench/blocks`` still use the hierarchical names
-and were not changed.
+Extracted slice slows the macro's read
+--------------------------------------
+With the second cut's extraction in place of the schematic slice, the checkerboard bench read
+without error at ss and ff, but the access at ss was 4.80 ns, above the specification's 4.0 ns,
+against 3.52 ns with the schematic slice. The clock to ``sa_en`` took 2.79 to 2.86 ns, close to
+the 2.76 ns of the schematic (``replica_timing`` at ss with RCNT = 3, before the change of phase
+order), while ``sa_en`` to the last Q edge grew to 1.6 to 1.9 ns from 0.73 ns. The amplifier outputs carry about
+11 fF of wiring each and ``q`` 10.8 fF in each slice, and the ``az``, ``azb``, ``iso`` and
+``dlat`` lines 6.7 to 8.4 fF a slice, with 2.6 fF between ``az`` and ``iso`` alone, where the
+macro netlist estimates 1.28 fF a slice for each control line. ``az`` then reached only 1.06 V at
+ss instead of its boosted 1.26 V, the least bitline differential fell from 544 to 294 mV, and each
+run took about 27 minutes of CPU (``runs/sim/2026-12-24_macro_checker_ss_ff_extracted_slice``).
+The benches had been moved to the extraction's flat names for the data latch's inner nets
+(``xdl_q_int``), which the schematic does not have, so they went back with the schematic slice.
+The macro configuration keeps the schematic slice until a cut of the layout with short output and
+``q`` trunks, and control rails that do not run beside each other, and a phase driver sized for
+the extracted lines, read within 4.0 ns.
 
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------

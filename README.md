@@ -114,10 +114,8 @@ q trunks are joined under the bottom tie. The az and azb trunks have no mirror t
 azb runs beside sa_outb and az beside sa_out. This costs some offset, which the figures below
 include.
 
-The macro configuration, `signoff/piste_sense.toml`, lists the drawn slice as a cell, so every
-macro and offset bench simulates its extraction (capacitance only) in place of the schematic
-slice. The extraction (`signoff extract signoff/sense_slice.toml sense_slice`) has the following
-couplings, summed per pair of nets from `build/extracted/sense_slice.spice`. The offset figures
+The extraction of the slice (`signoff extract signoff/sense_slice.toml sense_slice`, capacitance
+only) has the following couplings, summed per pair of nets from `build/extracted/sense_slice.spice`. The offset figures
 come from the offset bench at tt, with RCNT = 3 for the last column
 (`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks`, `_tracks_mc8` and `_macro`).
 
@@ -138,9 +136,14 @@ The schematic gives a pre_gain of 4.5 on the same bench. The loss comes from the
 capacitance on each inverter's input and output, which the trunks set: with one device to a row
 on the 6.4 um pitch, each trunk crosses every row from the auto-zero switches to the inverter
 pMOS. A third cut that moved the data latch's input devices beside the pair shortened the
-outputs but loaded the inputs, and was not kept (see the design notes). The block benches under
-`bench/blocks` that probe inside the slice (column_read, latch_read, replica_delay, slice_read,
-slice_sense, slice_write) use the schematic's hierarchical names and run with `--schematic`.
+outputs but loaded the inputs, and was not kept (see the design notes).
+
+The macro and offset rows still simulate the schematic slice. With the extraction in its place the
+checkerboard bench read without error at ss and ff, but the access at ss was 4.80 ns against the
+specification's 4.0 ns, because sa_en to Q took 1.6 to 1.9 ns against about 0.73 ns on the
+schematic (`runs/sim/2026-12-24_macro_checker_ss_ff_extracted_slice`, extracted slice). Besides
+the outputs, the q trunk carries 10.8 fF and the az, azb, iso and dlat lines 6.7 to 8.4 fF in each
+slice, where the macro netlist estimates 1.28 fF a slice for each control line.
 
 | Ports | Layer | Place |
 |---|---|---|
