@@ -172,11 +172,13 @@ layout_rules of `signoff/piste_sense.toml`.
 | VDDD | supply | the sequencer and its output buffers |
 | VSS | ground | |
 
-The benches run with RCNT = 0 (two replica cells) and load every Q with 10 fF of wire and a kit
-flip-flop D pin. RCNT = 0 is the recommended count, because every row is verified with it. The
-larger counts trim SA_EN only slightly, since the low mux output stops near 0.47 V and holds
-about 600 mV between the mux outputs at SA_EN whatever the count. Their offset has not been
-measured.
+The benches run with RCNT = 3 (eight replica cells) and load every Q with 10 fF of wire and a
+kit flip-flop D pin. RCNT = 3 is the recommended count. It is the fastest, and a count is
+recommended only if its least bitline differential at SA_EN over every corner is at least 30 mV
+plus six times the worst corner's offset sigma (30 + 6 x 3.23 = 49 mV with the schematic's
+figures). At RCNT = 3 the least differential is far above that, because the low mux output stops
+near 0.47 V and holds about 600 mV between the mux outputs at SA_EN whatever the count. The
+smaller counts only delay SA_EN.
 
 | RCNT | Replica cells | Access at ss | Least differential at SA_EN, ss | Access at ff | Least differential, ff |
 |---|---|---|---|---|---|
