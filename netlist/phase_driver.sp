@@ -110,9 +110,12 @@ xdrst az_req done_b done vdd vss nor2 wn=0.4u wp=1.2u
 xazl az az_low vdd vss inv wn=0.8u wp=1.2u
 xsal sa_en sa_low vdd vss inv wn=0.3u wp=0.6u
 xwrl wr_en wr_low vdd vss inv wn=0.3u wp=0.6u
+xisl iso iso_low vdd vss inv wn=0.3u wp=0.6u
 
 * restore after the latch, except while writing
-xrest sa_en wr_low rest_n vdd vss nand2 wn=0.5u wp=0.5u
+* Precharge and the mux wait for iso seen low as well as sa_en high, because iso falls only
+* once sa_en is high, and a mux opened first would lift the inputs of a latch still deciding.
+xrest sa_en wr_low iso_low rest_n vdd vss nand3 wn=0.5u wp=0.5u
 
 * equaliser and read mux
 xeqg hi rest_n eq_off_n vdd vss nand2 wn=1u wp=0.6u

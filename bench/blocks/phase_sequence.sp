@@ -192,6 +192,9 @@ let rd_done_to_wl_en_fall_ps = (rd_wl_en_fall - rd_done) * 1e12
 let rd_done_to_wl_fall_ps = (rd_wl_fall - rd_done) * 1e12
 let rd_sa_to_pre_ps = (rd_pre_on - rd_sa_rise) * 1e12
 let rd_sa_to_eq_ps = (rd_eq_on - rd_sa_rise) * 1e12
+let rd_iso_to_pre_ps = (rd_pre_on - rd_iso_fall) * 1e12
+let rd_iso_to_mux_ps = (rd_mux0_on - rd_iso_fall) * 1e12
+let rd_iso_to_eq_ps = (rd_eq_on - rd_iso_fall) * 1e12
 let rd_dlat_to_sa_fall_ps = (rd_sa_fall - rd_dlat_fall) * 1e12
 let rd_sa_to_iso_rise_ps = (rd_iso_rise - rd_sa_fall) * 1e12
 let rd_iso_to_az_rise_ps = (rd_az_rise - rd_iso_rise) * 1e12
@@ -219,6 +222,7 @@ let iso_boost_mv = (rd_iso_level - vlevel) * 1e3
 let sa_boost_mv = (rd_sa_level - vlevel) * 1e3
 print rd_eq_to_az_ps rd_mux_to_az_ps rd_az_to_wl_en_ps rd_rwl_lead_ps rd_done_to_iso_ps rd_iso_to_sa_ps
 print rd_done_to_sa_ps rd_sa_to_dlat_ps rd_done_to_wl_en_fall_ps rd_done_to_wl_fall_ps rd_sa_to_pre_ps rd_sa_to_eq_ps
+print rd_iso_to_pre_ps rd_iso_to_mux_ps rd_iso_to_eq_ps
 print rd_dlat_to_sa_fall_ps rd_sa_to_iso_rise_ps rd_iso_to_az_rise_ps rd_az_to_pre_off_ps
 print rd_clk_to_req_ns rd_clk_to_az_ns rd_clk_to_wl_ns rd_clk_to_sa_ns
 print wr_eq_to_az_ps wr_mux0_to_az_ps wr_mux1_to_az_ps wr_az_to_iso_ps wr_iso_to_sa_ps
