@@ -33,7 +33,7 @@ xff7 capture7 capture_n7 clk q7 rst_n vddd 0 sg13g2_dfrbp_1
 .options reltol=1e-3 klu
 .tran 50p {stop_time} uic
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vvdda) v(vdda)
-+ v(xdut.sa_en) v(xdut.pre_n) v(xdut.rwl) v(xdut.az)
++ v(xdut.sa_en) v(xdut.iso) v(xdut.pre_n) v(xdut.rwl) v(xdut.az)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.xslice0.bl_mx) v(xdut.xslice1.bl_mx) v(xdut.xslice2.bl_mx) v(xdut.xslice3.bl_mx)
@@ -47,6 +47,7 @@ set xtrtol=7
 run
 let ivdda = i(vvdda)
 let sa_en = v(xdut.sa_en)
+let iso = v(xdut.iso)
 let pre_n = v(xdut.pre_n)
 let rwl = v(xdut.rwl)
 let az = v(xdut.az)
@@ -82,7 +83,7 @@ let blbmx4 = v(xdut.xslice4.blb_mx)
 let blbmx5 = v(xdut.xslice5.blb_mx)
 let blbmx6 = v(xdut.xslice6.blb_mx)
 let blbmx7 = v(xdut.xslice7.blb_mx)
-write macro.raw clk q0 q1 q2 q3 q4 q5 q6 q7 vdda ivdda sa_en pre_n rwl az
+write macro.raw clk q0 q1 q2 q3 q4 q5 q6 q7 vdda ivdda sa_en iso pre_n rwl az
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + blmx0 blmx1 blmx2 blmx3 blmx4 blmx5 blmx6 blmx7 blbmx0 blbmx1 blbmx2 blbmx3 blbmx4 blbmx5 blbmx6 blbmx7
 .endc

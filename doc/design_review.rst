@@ -154,14 +154,18 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
        in place of two moved access at ss only from 3.67 to 3.50 ns, so the replica does not set
        SA_EN and RCNT cannot trade margin for speed.
      - cost and quality (access margin 8% at ss)
-     - Still open. The low mux output stops near 0.47 V, where the PMOS mux turns off, so the
+     - Partly fixed. The low mux output stops near 0.47 V, where the PMOS mux turns off, so the
        differential stays near 600 mV whatever the count. Of the 3.67 ns at ss, 1.69 ns pass
        from the clock to WL_EN and 0.73 ns from SA_EN to Q, and only 225 ps depend on the
        count. A shorter isolation path and faster request gates reached 3.40 and 3.25 ns but
        cost pre-gain or moved the amplifier off trip before the word line, and were not taken.
+       The README recommends RCNT = 3, the fastest count, by the rule of 30 mV plus six times
+       the worst offset sigma (49 mV), and every bench runs with it. The aim of 3.0 ns at ss is
+       missed.
      - ``replica_timing`` at ss and ff for RCNT 0 to 3: every count reads, least differential
-       598 mV (ss) at RCNT 3. The benches still run at RCNT 0, and the README does not yet
-       recommend a count.
+       598 mV (ss) at RCNT 3, access at ss 3.666, 3.548, 3.508 and 3.496 ns.
+       ``macro_checker --corner ss`` at RCNT = 3: 3.52 ns and 544 mV
+       (``runs/ci/2026-12-24_ci_run_2``).
    * - T4
      - Auto-zero runs for the whole clock-low half, so a clock held low keeps the sixteen
        inverters biased and the bitlines floating, with no figure stated.
@@ -210,6 +214,15 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
        by only 60 ps at ff (114 to 135 ps at sf and ss with -40 C), so a slower ``iso`` could
        let precharge lift the inputs of a latch that is still deciding.
      - risks the read rows
-     - Open. Precharge should wait for ``iso`` seen low.
-     - The review's probe deck at ff, tt, ss, fs, sf and ss with -40 C.
+     - Precharge, the equaliser and the mux now wait for ``sa_en`` high and ``iso`` seen low
+       (a NAND3 in place of the NAND2). A review of this change worked reads, writes, idle
+       cycles, back-to-back reads and reset on both clock levels through it and found no failing
+       case. Precharge in a read at ss and -40 C is 0.5 ns shorter and still ends 1.33 ns before
+       the clock falls.
+     - ``phase_sequence``: ``iso`` to precharge 587 ps at ss with -40 C and 269 ps at ff with
+       125 C, ``iso`` at 0.4 mV or less when the mux opens
+       (``runs/sim/2026-12-24_phase_sequence_review_u4``). ``macro_checker`` at ss and ff: no
+       error, access 3.35 and 1.75 ns
+       (``runs/sim/2026-12-24_macro_checker_ss_ff_precharge_after_iso``). The row
+       precharge_after_iso holds the order in every macro checkerboard run.
 

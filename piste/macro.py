@@ -30,9 +30,9 @@ def _word(wave, at, vdd):
 
 
 def measure(wave, plan, vdd):
-    """Figures from waveforms {name: array} (time, clk, q0-7, sa_en, pre_n, rwl, az, wl0-15, blmx0-7,
+    """Figures from waveforms {name: array} (time, clk, q0-7, sa_en, iso, pre_n, rwl, az, wl0-15, blmx0-7,
     blbmx0-7, ivdda, vdda) for the accesses of a plan. A bit read wrong counts as an error and has no access time."""
-    missing = [name for name in ["time", "clk", "sa_en", "pre_n", "rwl", "az", "ivdda", "vdda"]
+    missing = [name for name in ["time", "clk", "sa_en", "iso", "pre_n", "rwl", "az", "ivdda", "vdda"]
                + [f"q{bit}" for bit in range(8)] + [f"wl{row}" for row in range(16)]
                + [f"blmx{bit}" for bit in range(8)] + [f"blbmx{bit}" for bit in range(8)] if name not in wave]
     if missing:
@@ -40,7 +40,7 @@ def measure(wave, plan, vdd):
     time, half = wave["time"], vdd / 2
     edges = _edges(wave, plan, vdd)
     errors, hold_errors, access, differential, energy = 0, 0, [], [], []
-    skew, restore, boost, glitch = [], [], [], 0.0
+    skew, restore, isolated, boost, glitch = [], [], [], [], 0.0
     for access_record, edge in zip(plan, edges):
         row = access_record["address"] >> 1
         high_phase_end = edge + patterns.PERIOD / 2
@@ -70,6 +70,8 @@ def measure(wave, plan, vdd):
         skew.append(word_line - replica)
         precharge = first_crossing(time, wave["pre_n"], half, -1, edge, edge + patterns.PERIOD, "pre_n")
         restore.append(precharge - sense)
+        opened = first_crossing(time, wave["iso"], half, -1, edge, edge + patterns.PERIOD, "iso")
+        isolated.append(precharge - opened)
         power = -wave["vdda"] * wave["ivdda"]
         energy.append(integral(time, power, edge, edge + patterns.PERIOD, "the read energy"))
     if not differential:
@@ -85,6 +87,7 @@ def measure(wave, plan, vdd):
         "wl_glitch_mv": glitch * 1e3,
         "rwl_skew_ps": max(skew, key=abs) * 1e12,
         "precharge_after_saen_ps": min(restore) * 1e12,
+        "precharge_after_iso_ps": min(isolated) * 1e12,
         "az_level_v": min(boost),
     }
 

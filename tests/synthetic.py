@@ -23,14 +23,16 @@ def _steps(time, start, changes):
     return _pwl(time, points)
 
 
-def run(plan, access=None, differential=None, power=0.3e-3, wrong_bits=None, boost=None, step=5e-12):
+def run(plan, access=None, differential=None, power=0.3e-3, wrong_bits=None, boost=None, isolation=None, step=5e-12):
     """Waveforms for the plan. access, differential and boost give, for each read in turn, the Q crossing
-    after the clock edge (s), the bitline split at sa_en (V) and the az boost above VDD before the edge (V);
+    after the clock edge (s), the bitline split at sa_en (V), the az boost above VDD before the edge (V) and
+    the fall of iso after the clock edge (s);
     wrong_bits maps a read to bits that read wrong."""
     reads = [access for access in plan if not access["write"]]
     access = access or [2.0e-9] * len(reads)
     differential = differential or [0.1] * len(reads)
     boost = boost or [0.25] * len(reads)
+    isolation = isolation or [1.6e-9] * len(reads)
     wrong_bits = wrong_bits or {}
     stop = plan[-1]["edge"] + patterns.PERIOD + 0.5e-9
     time = np.arange(0, stop + step / 2, step)
@@ -42,7 +44,7 @@ def run(plan, access=None, differential=None, power=0.3e-3, wrong_bits=None, boo
     wave["clk"] = _pwl(time, clock + [(stop, 0)])
     first = reads[0]["data"] ^ 0xFF
     q_changes = {bit: [] for bit in range(8)}
-    sense, precharge, replica, autozero = [], [], [], []
+    sense, precharge, replica, autozero, iso = [], [], [], [], []
     rows = {row: [] for row in range(16)}
     split = {bit: ([], []) for bit in range(8)}
     read_index = 0
@@ -63,6 +65,7 @@ def run(plan, access=None, differential=None, power=0.3e-3, wrong_bits=None, boo
             split[bit][1].append((edge + 3.0e-9, VDD))
         autozero += [(edge - 4.0e-9, VDD + boost[read_index]), (edge + 0.1e-9, 0), (edge + 5.5e-9, VDD)]
         sense += [(edge + 1.5e-9, VDD + 0.25), (edge + 5.2e-9, 0)]
+        iso += [(edge + isolation[read_index], 0), (edge + 5.3e-9, VDD + 0.2)]
         precharge += [(edge + 1.7e-9, 0), (edge + 5.5e-9, VDD)]
         read_index += 1
     for bit in range(8):
@@ -73,6 +76,7 @@ def run(plan, access=None, differential=None, power=0.3e-3, wrong_bits=None, boo
         wave[f"wl{row}"] = _steps(time, 0, rows[row])
     wave["rwl"] = _steps(time, 0, replica)
     wave["sa_en"] = _steps(time, 0, sense)
+    wave["iso"] = _steps(time, VDD + 0.2, iso)
     wave["pre_n"] = _steps(time, VDD, precharge)
     wave["az"] = _steps(time, VDD, autozero)
     return wave

@@ -21,6 +21,7 @@ def test_known_run():
     assert found["read_energy_pj"] == pytest.approx(3.0, rel=0.01)
     assert found["rwl_skew_ps"] == pytest.approx(20, abs=2)
     assert found["precharge_after_saen_ps"] == pytest.approx(200, abs=5)
+    assert found["precharge_after_iso_ps"] == pytest.approx(100, abs=5)
     assert found["q_hold_errors"] == 0
     assert found["wl_glitch_mv"] == pytest.approx(0, abs=1)
     assert found["az_level_v"] == pytest.approx(1.45, abs=0.01)
@@ -45,6 +46,24 @@ def test_differential_is_the_smallest_in_either_order(small):
     splits = [0.1] * 4
     splits[small] = 0.04
     assert figures(differential=splits)["bl_diff_mv"] == pytest.approx(40, abs=1)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_precharge_after_iso_is_the_least_in_either_order(late):
+    falls = [1.6e-9] * 4
+    falls[late] = 1.65e-9
+    assert figures(isolation=falls)["precharge_after_iso_ps"] == pytest.approx(50, abs=5)
+
+
+def test_precharge_before_iso_is_negative():
+    assert figures(isolation=[1.6e-9, 1.9e-9, 1.6e-9, 1.6e-9])["precharge_after_iso_ps"] == pytest.approx(-200, abs=5)
+
+
+def test_iso_that_never_falls_fails():
+    wave = synthetic.run(PLAN)
+    wave["iso"] = np.full_like(wave["time"], synthetic.VDD)
+    with pytest.raises(MeasureError, match="iso"):
+        macro.measure(wave, PLAN, synthetic.VDD)
 
 
 def test_a_split_of_the_wrong_sign_is_negative():

@@ -202,7 +202,9 @@ its split at SA_EN falls to 72 mV at fs and the stored 1 dips by 354 mV while it
 low for more than 3 us must therefore be idle, so that precharge restores the bitlines before
 the next access. With the clock low the sixteen inverters of the eight slices stay biased at
 their trip points, and with it high the macro draws only leakage. These runs were made before
-the change of phase order, which does not touch precharge or the bitlines.
+the two changes of phase order. The later one starts precharge up to 0.5 ns later in a read,
+which still turns it on 1.33 ns before the clock falls and leaves 4.26 ns of it in all at ss
+and -40 C (`runs/sim/2026-12-24_phase_sequence_review_u4`). Neither changes the clock-low state.
 
 | Figure at 125 C, schematic, no mismatch | fs, 1.08 V | ff, 1.32 V | Run |
 |---|---|---|---|
