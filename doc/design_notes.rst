@@ -587,3 +587,88 @@ differential and read energy held. The change is not monotonic in the ceiling, s
 time carries a few picoseconds of time-point placement, and a ceiling above 50 ps needs a
 measure of the access that does not depend on it. The macro decks keep 50 ps
 (``runs/sim/2026-12-24_macro_checker_ff_tmax``).
+
+Phase driver sized for the drawn slice's lines, not kept
+--------------------------------------------------------
+The drawn slice puts 3 to 8.4 fF of wiring on each shared phase line in every slice (``dlat``
+8.35, ``az`` 7.85, ``iso`` 7.13, ``azb`` 6.68, ``pre_n`` 5.97, ``eq_n`` 4.21, ``sa_en`` 3.02 fF),
+where the netlist estimated 1.28 fF. The wire estimates in ``netlist/piste_sense.sp``,
+``bench/other_slices.sp``, ``replica_delay`` and ``column_read`` now hold the extraction's sums over
+the eight slices. Two pairs are kept as coupling instead of load to ground, ``az`` to ``iso``
+(20.8 fF) and ``az`` to ``azb`` (18.7 fF). ``iso`` is boosted before ``az`` rises in the low phase
+and then floats on its bootstrap, so the rise of ``az`` lifts it by about 0.24 V at ff, and the
+fall of ``az`` before the word line takes the same step back.
+
+On these loads the former driver left ``az`` at 1.07 V at ss and slowed every phase edge two to
+three times, as the extracted macro run had shown (1.06 V). The output devices of the ``dlat``,
+``az``, ``azb``, ``iso``, ``sa_en``, equaliser, mux and precharge drivers, the gates ahead of them
+and the ``az`` and ``sa_en`` bootstrap capacitors were widened until the edges and levels at ss
+matched those of the schematic loads. The ``iso`` bootstrap capacitor went the other way, to
+3.2 um. At 4.35 um the isolation line reached 1.72 V at ff once ``az`` rose, and at 3.2 um the
+highest node at ff is 1.63 V. During the read ``iso`` is then at 1.14 V at ss against 1.29 V
+before, because the part of its level that comes from ``az`` leaves when ``az`` falls. The same
+step moves both amplifier outputs up by 79 mV between the fall of ``az`` and the word line in the
+nominal offset run at tt (3 mV before), with a pre-gain of 5.09 and an offset of 0.70 mV
+(4.90 and 0.57 mV before). The offset samples have not been rerun.
+
+.. list-table:: ss, ps from the clock edge with the 10 to 90% time in parentheses, levels in V
+   :header-rows: 1
+
+   * - Edge
+     - Schematic loads, former driver
+     - Drawn loads, former driver
+     - Drawn loads, new driver
+   * - ``az`` fall
+     - 1313 (93)
+     - 1434 (234)
+     - 1303 (86)
+   * - ``azb`` rise
+     - 1418 (126)
+     - 1585 (357)
+     - 1433 (129)
+   * - ``sa_en`` rise
+     - 2631 (190)
+     - 2832 (264)
+     - 2627 (193)
+   * - ``dlat`` rise
+     - 2877 (168)
+     - 3255 (482)
+     - 2879 (176)
+   * - ``iso`` fall
+     - 3027 (92)
+     - 3301 (191)
+     - 3050 (115)
+   * - ``az`` before the read
+     - 1.263
+     - 1.068
+     - 1.273
+   * - ``iso`` during the read
+     - 1.288
+     - 1.099
+     - 1.142
+
+The schematic macro reads the checkerboard at ss without error in 3.34 ns, with ``az`` at 1.27 V,
+a least differential of 504 mV and 3.20 pJ a read. With the extracted slice in its place the read
+is still correct but takes 4.86 ns against 4.80 ns with the former driver, although ``az`` now
+reaches 1.24 to 1.28 V and ``sa_en`` comes 200 ps sooner. The figures and the split of each read
+are in ``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt3``.
+
+The time from ``sa_en`` to ``q`` is lost in the slice, not in the driver. At ``sa_en`` the
+amplifier outputs of the extraction are 290 to 410 mV apart against 550 to 640 mV in the
+schematic, and with 8 to 11 fF on each input and output trunk the cross-coupled pair needs 1.2 to
+1.4 ns to bring them half the supply apart. The data latch then takes about 0.75 ns to ``q``,
+against 0.32 ns from ``set_n`` to ``q`` in the schematic, because each of its inner nodes carries
+7.9 to 9.6 fF of wiring on 0.3 and 0.4 um devices and ``q`` 10.8 fF. The slow ``dlat`` of the former driver had hidden the first part, since
+it waited for the amplifier. A ``dlat`` as fast as in the schematic pulls ``set_n`` and ``rst_n``
+both part way down while ``sa_outb`` is still near 0.8 V, and the latch holds ``q_int`` and
+``qb_int`` both high until the amplifier resolves. The data latch was not resized, because
+``layout/sense_slice.py`` draws its devices and LVS checks them against
+``netlist/data_latch.sp``. A read within 4 ns with the drawn slice needs shorter amplifier and
+latch wiring in the layout, or a latch sized for its drawn wiring in both the layout and the
+netlist.
+
+The driver and the new estimates stay on their branch and are not in the design. They raised
+the schematic's read energy at ss from 2.44 to 3.20 pJ, which was not run at tt, where the row
+of 4.0 pJ stood at 3.69 pJ before, and the boost of the one-slice settling bench to 197 mV
+against its own row of 200 mV. Their loads are those of the second cut, whose line wiring the
+fourth cut cuts by a third to a half.
