@@ -57,6 +57,11 @@ ROWS = [
     "straps",
     "pwell",
     "ptap",
+    "spacer",
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xiso1.xs", "n", 0.4, 0.13, "in1", "iso", "top1", 2.05, "l"),
+     ("xsa.xiso2.xs", "n", 0.4, 0.13, "in2", "iso", "top2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xaz1.xd", "n", 0.2, 0.13, "in1", "azb", "in1", 2.05, "l"),
      ("xsa.xaz2.xd", "n", 0.2, 0.13, "in2", "azb", "in2", 4.15, "r"),
@@ -65,19 +70,13 @@ ROWS = [
      ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
      ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
-    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xiso1.xs", "n", 0.4, 0.13, "in1", "iso", "top1", 2.05, "l"),
-     ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
-     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xinv1.xn", "n", 0.8, 0.26, "vss", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xn", "n", 0.8, 0.26, "vss", "in2", "sa_out", 3.55, "r"),
      ("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 5.3, "r")],
-    [("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 3.0, "l")],
-    [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 3.0, "r")],
-    "ptap",
+    [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 1.0, "l"),
+     ("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 5.0, "r")],
     "nwell",
-    "ntap",
     [("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 0.7, "l"),
      ("xsa.xinv1.xp.a", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xp.a", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
@@ -90,14 +89,8 @@ ROWS = [
      ("xdl.xset.xpa", "p", 0.3, 0.13, "vdd", "sa_out", "set_n", 4.6, "r")],
     [("xdl.xrst.xpb", "p", 0.3, 0.13, "vdd", "dlat", "rst_n", 1.5, "l"),
      ("xdl.xset.xpb", "p", 0.3, 0.13, "vdd", "dlat", "set_n", 4.6, "r")],
-    [("xdl.xqb.xpa", "p", 0.4, 0.13, "vdd", "rst_n", "qb_int", 1.5, "l"),
-     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 4.5, "r")],
-    [("xdl.xqb.xpb", "p", 0.4, 0.13, "vdd", "q_int", "qb_int", 2.6, "l")],
-    [("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 2.6, "r")],
-    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 2.6, "l")],
     "ntap",
     "pwell",
-    "ptap",
     [("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 1.5, "l"),
      ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.6, "r")],
     [("xdl.xrst.xnb", "n", 0.3, 0.13, "vss", "dlat", "rst_mid", 1.5, "l"),
@@ -106,6 +99,15 @@ ROWS = [
      ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 4.5, "r")],
     [("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 2.6, "l")],
     [("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 2.6, "r")],
+    "ptap",
+    "nwell",
+    "ntap",
+    [("xdl.xqb.xpa", "p", 0.4, 0.13, "vdd", "rst_n", "qb_int", 1.5, "l"),
+     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 4.5, "r")],
+    [("xdl.xqb.xpb", "p", 0.4, 0.13, "vdd", "q_int", "qb_int", 2.6, "l")],
+    [("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 2.6, "r")],
+    [("xdl.xdrv.xp", "p", 1.0, 0.13, "q", "qb_int", "vdd", 2.6, "l")],
+    "pwell",
     [("xdl.xdrv.xn", "n", 0.5, 0.13, "vss", "qb_int", "q", 2.6, "l")],
     "ptap",
 ]
@@ -115,27 +117,26 @@ TRACKS = {
     "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
     "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
-    "top1": [2], "in1": [3], "iso": [4, 9], "sa_en": [4, 9], "sa_outb": [5], "azb": [6], "az": [7],
-    "sa_out": [8], "in2": [10], "top2": [11],
-    "rst_n": [2], "qb_int": [3], "q": [4, 9], "dlat": [6, 7], "q_int": [10], "set_n": [11],
+    "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [5, 8], "sa_outb": [5],
+    "az": [6, 7], "sa_out": [8], "in2": [10], "top2": [11],
+    "rst_n": [2], "qb_int": [3], "dlat": [3, 10], "q": [4], "q_int": [10], "set_n": [11],
     "rst_mid": [5], "qb_mid": [5], "set_mid": [8], "q_mid": [8],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
-BALANCED = {"iso": 1.4, "az": 1.95, "azb": 2.8}
 
-# sa_en gates sit in two rows, one per trunk, and a rail midway gives both trunks the same length
-MIDWAY = ["sa_en"]
-
-# vss fills the free stretches of the tracks between each inverter's input and output
-SHIELDS = [("vss", 4, "in1"), ("vss", 9, "in2")]
-
-# q gets a second trunk on the mirror track, joined to the first under the bottom tie, so that
-# its edge reaches both amplifier outputs alike
-JOINED = ["q"]
+# rails of the amplifier's switch lines, placed about the middle of the capacitor pair so that
+# their edges kick both top-plate islands and both bottom plates alike
+CENTRED = {"az": [0.0], "iso": [-1.71, 1.71]}
 
 TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
 BOTTOM_PORTS = ["q"]
+
+# room above the isolation row for the upper capacitor, below the plate straps
+SPACER = 4.9
+
+# vss between each inverter's input and output trunks, where both run
+SHIELDS = [("vss", 4, "in1", "sa_outb"), ("vss", 9, "in2", "sa_out")]
 
 SPACE = {"metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.25}
 REGION_GAP = 0.6
@@ -267,6 +268,8 @@ class Slice:
                 rows.append((entry, region, TIE_HEIGHT))
             elif entry == "straps":
                 rows.append((entry, region, 1.6))
+            elif entry == "spacer":
+                rows.append((entry, region, SPACER))
             else:
                 rows.append((entry, region, max(channel(d[2], d[3])[1] for d in entry) + 1.15))
         self.height = sum(height for _, _, height in rows)
@@ -287,6 +290,9 @@ class Slice:
                 self.psd = []
                 for device in entry:
                     self.device(device, y0)
+                    # the capacitor pair is centred on the isolation switches' top-plate side
+                    if device[0] == "xsa.xiso1.xs":
+                        self.middle = y0 + channel(device[2], device[3])[1] + 0.3
                 if self.psd:
                     self.box("psd", min(b[0] for b in self.psd), self.psd[0][1],
                              max(b[2] for b in self.psd), self.psd[0][3])
@@ -301,22 +307,15 @@ class Slice:
             if wells.get(region):
                 self.box("nwell", 0.0, low, PITCH, high)
 
-        self.capacitors(spans[2][1])
-
-        # the amplifier's switch lines get one rail under each capacitor, at equal distances
-        # from the middle of the pair, so that their edges kick both plates alike
-        for net, offset in BALANCED.items():
-            self.rail(net, self.middle - offset)
-            self.rail(net, self.middle + offset)
+        self.capacitors()
+        for net, offsets in CENTRED.items():
+            for offset in offsets:
+                self.rail(net, self.middle + offset)
 
         # other control rails at the first row that uses each line
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
-            if net in BALANCED:
-                continue
-            if net in MIDWAY:
-                gate_ys = [gate_y for gate_y, _, _, gates in levels if net in gates]
-                self.rail(net, sum(gate_ys) / len(gate_ys))
+            if net in CENTRED:
                 continue
             for gate_y, low_y, high_y, gates in levels:
                 if net not in gates:
@@ -328,16 +327,6 @@ class Slice:
                     break
             else:
                 raise SystemExit(f"no room for the {net} rail")
-
-        # second trunks
-        for net in JOINED:
-            first, second = TRACKS[net]
-            y = min(self.rails["vss"])
-            self.box("metal2", TRACK[first] - 0.1, y - 0.145, TRACK[second] + 0.1, y + 0.145, net)
-            ys = self.ends[(net, first)] + [y]
-            for track in (first, second):
-                self.square("via2", TRACK[track], y, 0.19)
-                self.ends[(net, track)] = list(ys)
 
         # trunks
         for net, ys in self.rails.items():
@@ -359,32 +348,32 @@ class Slice:
             self.box("metal3", x - 0.1, low, x + 0.1, high, net)
 
         # shields
-        for net, track, beside in SHIELDS:
+        for net, track, inner, outer in SHIELDS:
             x = TRACK[track]
-            ys = self.ends[(beside, TRACKS[beside][0])]
-            low, high = min(ys) - 0.15, max(ys) + 1.0
-            taken = sorted((box.bottom, box.top) for layer, box, _ in self.wires
-                           if layer == "metal3" and abs(box.center().x - x) < 0.01)
-            edges = [low] + [y for span in taken for y in span] + [high]
-            edges = [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
-            for bottom, top in edges:
-                bottom, top = max(bottom + SPACE["metal3"], low), min(top - SPACE["metal3"], high)
-                taps = [y for y in self.rails[net] if bottom + 0.15 < y < top - 0.15]
-                if top - bottom > 1.0 and taps:
-                    self.box("metal3", x - 0.1, bottom, x + 0.1, top, net)
-                    for y in taps:
-                        self.square("via3", x, y, 0.19)
+            inner_ys, outer_ys = (self.ends[(name, TRACKS[name][0])] for name in (inner, outer))
+            low = max(min(inner_ys), min(outer_ys)) - 0.15
+            high = min(max(inner_ys), max(outer_ys)) + 0.15
+            taps = [box.center().y for layer, box, other in self.wires
+                    if layer == "metal2" and other == net and box.left < x - 0.1 and box.right > x + 0.1
+                    and low < box.center().y < high]
+            if not taps:
+                raise SystemExit(f"no {net} stub under the shield on track {track}")
+            self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+            for y in taps:
+                self.square("via2", x, y, 0.19)
 
-    def capacitors(self, top):
-        island_top = top - 2.3
-        mim_top1 = island_top - 0.31 - 0.3 - 0.6 - CAP_SIDE
-        mim_top2 = mim_top1 - 5.1
-        island_bottom = mim_top2 - 0.6 - 0.3 - 0.31
+    def capacitors(self):
+        # both top-plate islands sit in the gap between the capacitors, next to the isolation
+        # row; their TopMetal1 tabs are offset in height to keep the wide TopMetal1 spacing
+        island_top, island_bottom = self.middle + 1.14, self.middle - 1.14
+        mim_top1 = island_top + 0.31 + 0.3 + 0.6
+        mim_top2 = island_bottom - 0.31 - 0.3 - 0.6 - CAP_SIDE
         x_mim = (PITCH - CAP_SIDE) / 2
-        self.middle = (mim_top1 + mim_top2) / 2 + CAP_SIDE / 2
+        if mim_top1 + CAP_SIDE + 0.6 > self.straps[0] - 0.5:
+            raise SystemExit("the upper capacitor reaches the plate straps")
         for y_mim, plate, x_island, y_island, tm1 in (
-                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, mim_top1 + 0.54, 2.48, island_top + 0.63)),
-                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, island_bottom - 0.63, 5.56, mim_top2 + 3.06))):
+                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, island_top - 0.63, 2.48, mim_top1 + 3.06)),
+                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, mim_top2 + 0.54, 5.56, island_bottom + 0.63))):
             self.pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, db.DCplxTrans(1, 0, False, x_mim, y_mim))
             self.wires.append(("metal5", db.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + CAP_SIDE + 0.6,
                                                  y_mim + CAP_SIDE + 0.6), plate))
