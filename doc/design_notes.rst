@@ -259,6 +259,65 @@ The macro configuration keeps the schematic slice until a cut of the layout with
 ``q`` trunks, and control rails that do not run beside each other, and a phase driver sized for
 the extracted lines, read within 4.0 ns.
 
+Fourth cut of the drawn slice still misses access at ss
+-------------------------------------------------------
+The fourth cut keeps one device pair to a row but gathers the amplifier around its trunks. The
+isolation, auto-zero dummy and auto-zero rows lie above the inverter nMOS, the two cross-coupling
+switches share one row, the inverter pMOS follows across the well edge without tie rows between,
+and the data latch's input pMOS and nMOS come next. Both top-plate islands sit in the gap between
+the capacitors, one on each side of the isolation row, so each top-plate trunk is 1.1 um long. The
+az rail lies midway between the islands and iso has one rail on each side of it, so that their
+edges reach both islands alike. The output driver sits at the foot of the slice beside the q port,
+and the slice is now 82.3 um tall. The Vss shields between each inverter's input and output stay,
+because without them the pre-gain rose only to 3.89 while the offset without mismatch grew from
+-2.3 to -4.1 mV.
+
+.. list-table:: Wiring per slice from the extraction, in fF, and offset bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Second cut
+     - Fourth cut
+   * - ``in1``, ``in2``
+     - 7.6, 8.0
+     - 5.1, 5.3
+   * - ``top1``, ``top2``
+     - 3.4, 4.5
+     - 2.2, 2.3
+   * - ``sa_out``, ``sa_outb``
+     - 10.9, 11.2
+     - 5.4, 5.3
+   * - ``q``
+     - 10.8
+     - 1.2
+   * - ``az``, ``azb``, ``iso``
+     - 7.9, 6.7, 7.1
+     - 3.1, 2.4, 4.5
+   * - ``dlat``
+     - 8.4
+     - 5.2
+   * - ``rst_n``, ``set_n``
+     - 8.6, 8.5
+     - 8.4, 8.4
+   * - pre_gain
+     - 2.31
+     - 3.72
+   * - offset without mismatch
+     - -1.0 mV
+     - -2.3 mV
+
+With this extraction in the macro the checkerboard read at ss had no bit error and ``az`` reached
+1.18 V instead of 1.06 V, but the access was 4.34 ns against the specification's 4.0 ns. The
+clock to ``sa_en`` took 2.73 to 2.78 ns, and ``sa_en`` to the last Q edge 1.35 to 1.56 ns against
+0.73 ns on the schematic. The variant without shields, with 1 fF less on each output, read in the
+same time (4.33 ns), so the amplifier outputs no longer set most of that delay. The data latch's
+own wiring is what the cut left unchanged: ``rst_n`` and ``set_n`` run 18.6 um from the input
+pMOS to the set-reset nands, 1.26 fF of their load is to ``dlat``, and ``qb_int`` and ``q_int``
+carry 6.0 and 4.4 fF, all on devices 0.3 to 0.4 um wide. The figures are from
+``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt2`` (extracted slice, RCNT = 3).
+The macro keeps the schematic slice until a cut with the set-reset nands beside the latch's input
+gates reads within 4.0 ns.
+
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
 ``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling
