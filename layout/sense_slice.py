@@ -20,9 +20,13 @@ LAYER = {
 PIN = {"metal3": (30, 2), "metal4": (50, 2)}
 TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
 
+# series nodes joined on metal1 within their row, without a track
+LOCAL = {"q_mid"}
+
 # devices, top row first
 # a row is a tie ("ptap", "ntap"), a region break ("nwell" or "pwell"), or a list of devices:
-# (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side)
+# (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side[, "drop"])
+# "drop" moves the bottom contact one stub pitch down, clear of the stubs of its own row
 # the two devices of a pair are mirror images about the centre of the slice
 ROWS = [
     "pwell",
@@ -85,31 +89,32 @@ ROWS = [
      ("xsa.xinv1.xp.b", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xp.b", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
      ("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 5.3, "r")],
-    [("xdl.xrst.xpa", "p", 0.3, 0.13, "vdd", "sa_outb", "rst_n", 1.5, "l"),
-     ("xdl.xset.xpa", "p", 0.3, 0.13, "vdd", "sa_out", "set_n", 4.6, "r")],
-    [("xdl.xrst.xpb", "p", 0.3, 0.13, "vdd", "dlat", "rst_n", 1.5, "l"),
-     ("xdl.xset.xpb", "p", 0.3, 0.13, "vdd", "dlat", "set_n", 4.6, "r")],
     "ntap",
+    # data latch
+    [("xdl.xrst.xpb", "p", 0.3, 0.13, "rst_n", "dlat", "vdd", 0.7, "l"),
+     ("xdl.xrst.xpa", "p", 0.3, 0.13, "rst_n", "sa_outb", "vdd", 2.05, "r"),
+     ("xdl.xset.xpa", "p", 0.3, 0.13, "set_n", "sa_out", "vdd", 4.05, "l"),
+     ("xdl.xset.xpb", "p", 0.3, 0.13, "set_n", "dlat", "vdd", 5.4, "r")],
+    # q_int lies left of qb_int, so the inner gates reach their tracks without crossing and
+    # the drains of the two halves leave from opposite ends of the row
+    [("xdl.xqb.xpa", "p", 0.4, 0.13, "qb_int", "rst_n", "vdd", 0.7, "l"),
+     ("xdl.xqb.xpb", "p", 0.4, 0.13, "qb_int", "q_int", "vdd", 1.9, "r"),
+     ("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 4.1, "l"),
+     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 5.3, "r")],
     "pwell",
-    [("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 1.5, "l"),
-     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.6, "r")],
-    [("xdl.xrst.xnb", "n", 0.3, 0.13, "vss", "dlat", "rst_mid", 1.5, "l"),
-     ("xdl.xset.xnb", "n", 0.3, 0.13, "vss", "dlat", "set_mid", 4.6, "r")],
-    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_mid", "rst_n", "qb_int", 1.5, "l"),
-     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 4.5, "r")],
-    [("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 2.6, "l")],
-    [("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 2.6, "r")],
+    [("xdl.xrst.xnb", "n", 0.3, 0.13, "rst_mid", "dlat", "vss", 0.7, "l"),
+     ("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 2.05, "r"),
+     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.05, "l"),
+     ("xdl.xset.xnb", "n", 0.3, 0.13, "set_mid", "dlat", "vss", 5.4, "r")],
+    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_int", "rst_n", "qb_mid", 0.7, "l"),
+     ("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 1.9, "r", "drop"),
+     ("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 4.1, "l", "drop"),
+     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 5.3, "r")],
+    [("xdl.xdrv.xn", "n", 0.5, 0.13, "q", "qb_int", "vss", 5.5, "l")],
     "ptap",
     "nwell",
+    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 3.9, "l")],
     "ntap",
-    [("xdl.xqb.xpa", "p", 0.4, 0.13, "vdd", "rst_n", "qb_int", 1.5, "l"),
-     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 4.5, "r")],
-    [("xdl.xqb.xpb", "p", 0.4, 0.13, "vdd", "q_int", "qb_int", 2.6, "l")],
-    [("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 2.6, "r")],
-    [("xdl.xdrv.xp", "p", 1.0, 0.13, "q", "qb_int", "vdd", 2.6, "l")],
-    "pwell",
-    [("xdl.xdrv.xn", "n", 0.5, 0.13, "vss", "qb_int", "q", 2.6, "l")],
-    "ptap",
 ]
 
 TRACKS = {
@@ -119,8 +124,8 @@ TRACKS = {
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
     "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [5, 8], "sa_outb": [5],
     "az": [6, 7], "sa_out": [8], "in2": [10], "top2": [11],
-    "rst_n": [2], "qb_int": [3], "dlat": [3, 10], "q": [4], "q_int": [10], "set_n": [11],
-    "rst_mid": [5], "qb_mid": [5], "set_mid": [8], "q_mid": [8],
+    "dlat": [2, 11], "rst_n": [3], "rst_mid": [4], "qb_mid": [5], "q_int": [6], "qb_int": [7],
+    "q_mid": [8], "set_mid": [9], "set_n": [10], "q": [11],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
@@ -162,6 +167,7 @@ class Slice:
         self.ends = {}
         self.reserved = []
         self.psd = []
+        self.local = {}
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
@@ -195,7 +201,7 @@ class Slice:
         self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
 
     def device(self, entry, y0):
-        name, kind, w, l, bottom, gate, top, x0, side = entry
+        name, kind, w, l, bottom, gate, top, x0, side, *options = entry
         offset, length = channel(w, l)
         model = "nmos" if kind == "n" else "pmos"
         # narrow devices get 0.3 um of active under their contacts, centred on the channel
@@ -224,12 +230,24 @@ class Slice:
 
         # source and drain fingers
         low, high = x0 + 0.145, x0 + w - 0.145
-        for net, y_via, y_bar in ((bottom, y0 - 0.3, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
+        y_bottom = y0 - 0.3 - (0.55 if "drop" in options else 0.0)
+        for net, y_via, y_bar in ((bottom, y_bottom, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
             target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
             x = x0 + w / 2 if high < low else min(max(target, low), high)
             self.box("metal1", x - 0.145, y_via - 0.145 * (1 if y_via < y_bar else -1), x + 0.145, y_bar)
+            if net in LOCAL:
+                self.local.setdefault(net, []).append((x, y_via))
+                continue
             self.square("via1", x, y_via, 0.19)
             self.stub(x, y_via, net)
+
+    def join(self):
+        for net, ((x1, y1), (x2, y2)) in self.local.items():
+            middle = (x1 + x2) / 2
+            self.box("metal1", x1, y1 - 0.145, middle + 0.1, y1 + 0.145)
+            self.box("metal1", middle - 0.1, min(y1, y2) - 0.145, middle + 0.1, max(y1, y2) + 0.145)
+            self.box("metal1", middle - 0.1, y2 - 0.145, x2, y2 + 0.145)
+        self.local = {}
 
     def tie(self, y, kind):
         net = "vss" if kind == "ptap" else "vdd"
@@ -293,6 +311,7 @@ class Slice:
                     # the capacitor pair is centred on the isolation switches' top-plate side
                     if device[0] == "xsa.xiso1.xs":
                         self.middle = y0 + channel(device[2], device[3])[1] + 0.3
+                self.join()
                 if self.psd:
                     self.box("psd", min(b[0] for b in self.psd), self.psd[0][1],
                              max(b[2] for b in self.psd), self.psd[0][3])
