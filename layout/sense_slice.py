@@ -130,10 +130,6 @@ TRACKS = {
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
 
-# dlat has a rail at each of its rows, so that no dlat trunk runs beside rst_n or set_n; a rise
-# of dlat coupled onto them holds back the fall that sets the latch
-EVERY_ROW = {"dlat"}
-
 # rails of the amplifier's switch lines, placed about the middle of the capacitor pair so that
 # their edges kick both top-plate islands and both bottom plates alike
 CENTRED = {"az": [0.0], "iso": [-1.71, 1.71]}
@@ -335,29 +331,21 @@ class Slice:
             for offset in offsets:
                 self.rail(net, self.middle + offset)
 
-        # other control rails at the first row that uses each line, or at every such row
+        # other control rails at the first row that uses each line
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
             if net in CENTRED:
                 continue
-            placed = False
             for gate_y, low_y, high_y, gates in levels:
-                if net not in gates or (placed and net not in EVERY_ROW):
+                if net not in gates:
                     continue
                 free = [y for y in (gate_y, low_y, high_y) if all(abs(y - t) > 0.55 for t in taken)]
                 if free:
                     self.rail(net, free[0])
                     taken.append(free[0])
-                    placed = True
-            if not placed:
+                    break
+            else:
                 raise SystemExit(f"no room for the {net} rail")
-
-        # rails of such a line joined on metal5 over the vss track
-        for net in EVERY_ROW:
-            ys = self.rails[net]
-            for y in ys:
-                self.square("via4", TRACK[0], y, 0.19)
-            self.box("metal5", TRACK[0] - 0.15, min(ys) - 0.15, TRACK[0] + 0.15, max(ys) + 0.15, net)
 
         # trunks
         for net, ys in self.rails.items():
@@ -366,21 +354,17 @@ class Slice:
                     self.square("via3", TRACK[track], y, 0.19)
                     self.ends.setdefault((net, track), []).append(y)
         for (net, track), ys in sorted(self.ends.items()):
-            groups = [sorted(ys)]
-            if net in EVERY_ROW:
-                groups = [[y for y in ys if abs(y - rail) < 1.0] for rail in self.rails[net]]
-            for group in groups:
-                low, high = min(group) - 0.15, max(group) + 0.15
-                if net in ("vdd", "vss"):
-                    low, high = 0.0, self.height
-                if net in TOP_PORTS:
-                    high = self.height
-                if net in BOTTOM_PORTS:
-                    low = 0.0
-                x = TRACK[track]
-                if high - low < 0.75:
-                    low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
-                self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+            low, high = min(ys) - 0.15, max(ys) + 0.15
+            if net in ("vdd", "vss"):
+                low, high = 0.0, self.height
+            if net in TOP_PORTS:
+                high = self.height
+            if net in BOTTOM_PORTS:
+                low = 0.0
+            x = TRACK[track]
+            if high - low < 0.75:
+                low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+            self.box("metal3", x - 0.1, low, x + 0.1, high, net)
 
         # shields
         for net, track, inner, outer in SHIELDS:
