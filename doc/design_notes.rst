@@ -318,6 +318,63 @@ carry 6.0 and 4.4 fF, all on devices 0.3 to 0.4 um wide. The figures are from
 The macro keeps the schematic slice until a cut with the set-reset nands beside the latch's input
 gates reads within 4.0 ns.
 
+Fifth cut of the drawn slice gathers the data latch
+---------------------------------------------------
+The fifth cut keeps the fourth cut's amplifier and redraws the data latch below it. The four
+input pMOS of the set and reset nands share one row under the amplifier's pMOS, and their four
+nMOS share the first row below the well edge, so the amplifier's outputs still end 15.6 um from
+the amplifier. The set-reset pair follows with its four pMOS in the next row of the upper well
+and its four nMOS in the next row of the lower one. In these two rows ``q_int`` has to run on the
+track left of ``qb_int``, so that the two inner gates reach their tracks without crossing, and
+the inner nMOS bring their vss contact one stub pitch lower. The output driver comes last, its
+pMOS in a well of its own at the foot of the slice, and the slice is now 68.9 um tall.
+
+.. list-table:: Wiring per slice from the extraction, in fF
+   :header-rows: 1
+
+   * - Net
+     - Fourth cut
+     - Fifth cut
+   * - ``rst_n``, ``set_n``
+     - 8.4, 8.4
+     - 3.4, 3.4
+   * - ``qb_int``, ``q_int``
+     - 6.0, 4.4
+     - 4.7, 4.4
+   * - ``dlat``
+     - 5.2
+     - 6.0
+   * - ``q``
+     - 1.2
+     - 1.8
+   * - ``sa_out``, ``sa_outb``
+     - 5.4, 5.3
+     - 5.5, 5.4
+   * - pre_gain, offset at tt without mismatch
+     - 3.72, -2.3 mV
+     - 3.65, -2.6 mV
+
+With this extraction in the macro the checkerboard read at ss had no bit error and an access of
+4.09 ns, against 4.34 ns for the fourth cut and the specification's 4.0 ns. ``sa_en`` to the last
+Q edge took 1.08 ns in a read of 0 and 1.31 ns in a read of 1, against 1.35 and 1.55 ns, and
+``rst_n`` or ``set_n`` fell 281 ps after ``dlat`` instead of 413 ps. A trial that gave ``dlat`` a
+rail at each latch row, joined on Metal5 over the vss track, took ``dlat`` from 6.0 to 4.1 fF and
+its coupling to each nand from 0.95 to 0.34 fF. ``dlat`` then rose 34 ps earlier and the reads of
+0 gained another 102 ps, but the access grew to 4.10 ns, so the trial was reverted.
+
+The reads of 1 are held back by the amplifier as much as by the latch wiring. Their outputs are
+0.30 V apart at ``sa_en`` against 0.42 V in the reads of 0, and 600 ps later the lower output is
+still at 0.66 V. When ``dlat`` rises the nand on the losing side sags (``rst_n`` to 0.94 V), which
+weakens the pull-down of ``qb_int``, so ``qb_int`` falls 272 ps after ``q_int`` rises. In the
+trial ``dlat`` came earlier and the sag went to 0.76 V, which is why its reads of 1 did not gain.
+Capacitors deleted from the extraction, as bounds rather than layouts, gain on the slowest read of
+slice_read at ss 96 ps without the 1.38 fF between ``q_int`` and ``qb_int`` and 480 ps without any
+wiring on the latch nets. The two cross-coupled nodes are neighbours because both halves of the
+pair share one row. A trial with ``qb_int`` on track 9 cut that coupling to 0.58 fF but put 1.08 fF
+onto ``set_n`` and gained 12 ps, so it was not kept. The figures are from
+``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4`` (extracted slice, RCNT = 3).
+The macro keeps the schematic slice.
+
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
 ``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling

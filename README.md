@@ -79,71 +79,102 @@ and records the samples, both sigmas, their ratio and a histogram under `runs/mc
 ## Layout
 
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`) with the kit's SG13_dev
-PCells, placed from one table in the script. It writes `build/gds/sense_slice.gds` and
+PCells, placed from one table of rows in the script. It writes `build/gds/sense_slice.gds` and
 `build/gds/sense_array.gds`, in which three slices abut for the checks of abutment. The slice is
-6.4 um wide, the pitch of two bitcell columns, and 79.1 um tall. Its rows run from the bitline end
-in this order: write select and write driver, precharge and mux, the amplifier's nMOS rows, its
-pMOS rows, and the data latch. Every source, drain and gate reaches a vertical Metal3 trunk of its
-net through a Metal2 stub, and the control lines and supplies cross the slice on Metal4 rails that
-join the next slice by abutment.
+6.4 um wide, the pitch of two bitcell columns, and 68.9 um tall.
+
+A row holds one to four devices, and the devices of a matched pair are mirror images about the
+centre of the slice. From the bitline end the rows are placed in this order.
+
+| Well | Rows |
+|---|---|
+| p | write select, write driver |
+| n | write data inverter, precharge, equalize, column mux, precharge and equalize of the mux outputs |
+| p | coupling capacitors with the isolation row between them, auto-zero dummy, auto-zero switches, inverter nMOS, cross-coupling switches |
+| n | inverter pMOS in two rows, tie, data latch input pMOS, set-reset pMOS |
+| p | data latch input nMOS, set-reset nMOS, output driver nMOS |
+| n | output driver pMOS |
+
+Every source, drain and gate reaches a vertical Metal3 trunk of its net through a Metal2 stub.
+The supplies and control lines cross the slice on Metal4 rails that join the next slice by
+abutment, vdd and vss at every tie row and each control line at the first row that uses it.
 
 The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both
-ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) are stacked over the
-amplifier, with the isolation row midway between them so that both top plates have trunks of
-about equal length. The iso, az and azb lines each have one rail under each capacitor at the same
-distance from the middle of the pair, so that an edge of these lines kicks both bottom plates
-alike. A kick on one plate alone after the auto-zero phase would read as an offset. The sa_en
-rail lies midway between the two cross-coupling rows. The pMOS of each amplifier inverter is
-drawn as two parallel 0.8 um devices, which LVS merges.
+ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) lie one above the other
+over the amplifier. Both top-plate islands sit in the gap between them, one on each side of the
+isolation row, so each top-plate trunk is 1.1 um long. The az rail lies midway between the
+islands and iso has one rail 1.71 um to each side of it, so that an edge of either line reaches
+both islands and both bottom plates alike. A kick on one plate alone after the auto-zero phase
+would read as an offset. The inverter pMOS follow the cross-coupling row across the well edge
+without a tie row between them, and each is drawn as two parallel 0.8 um devices, which LVS
+merges.
+
+The data latch lies below the amplifier's pMOS, behind one tie row. Its four input pMOS share the
+first row of the latch and its four input nMOS the first row below the well edge, so the
+amplifier's outputs end at the input nMOS gates, 15.6 um from the amplifier. The four pMOS of the
+set-reset pair share the row below the input pMOS, and its four nMOS the row below the input
+nMOS. In both of these rows q_int runs on the track left of qb_int, so that the two inner gates
+reach their tracks without crossing, and the drains of the two halves leave at opposite ends of
+the row. The inner nMOS take their vss contact one stub pitch lower, clear of the drain stubs of
+their own row, and the middle node of the right-hand nMOS stack is joined on Metal1 without a
+track. The output driver's nMOS has a row of its own, and its pMOS sits in a separate well at the
+foot of the slice beside the q port.
 
 The Metal3 tracks keep each inverter's input away from its own output, because any capacitance
-between them is multiplied by the inverter's gain. Across the amplifier they run as follows,
-from the left edge to the centre, and mirrored on the right.
+between them is multiplied by the inverter's gain. Tracks 0 and 1 carry vss and vdd over the
+whole slice. The others run as follows, from the left edge to the centre, and mirrored on the
+right.
 
 | Tracks | Amplifier rows | Data latch rows |
 |---|---|---|
-| 2 and 11 | top1, top2 | rst_n, set_n |
-| 3 and 10 | in1, in2 | qb_int, q_int |
-| 4 and 9 | iso, sa_en and vss on both | q on both |
-| 5 and 8 | sa_outb, sa_out | sa_outb, sa_out |
-| 6 and 7 | azb, az | dlat on both |
+| 2 and 11 | top1 and top2 at the islands, sa_en at its rail | dlat, then q on track 11 below the latch |
+| 3 and 10 | in1, in2 | rst_n, set_n |
+| 4 and 9 | azb at its rail, vss along the inputs | rst_mid, set_mid |
+| 5 and 8 | iso at the islands, then sa_outb, sa_out | sa_outb, sa_out, then qb_mid on track 5 |
+| 6 and 7 | az | q_int, qb_int |
 
-The vss pieces fill the rest of tracks 4 and 9 along the inputs. The iso, sa_en, dlat and q
-lines have a trunk on each side, so their edges reach both inputs or both outputs alike. The two
-q trunks are joined under the bottom tie. The az and azb trunks have no mirror track left, so
-azb runs beside sa_outb and az beside sa_out. This costs some offset, which the figures below
-include.
+The vss pieces on tracks 4 and 9 lie between each inverter's input and its own output. The iso,
+az, sa_en and dlat lines have a trunk on each side, so their edges reach both inputs or both
+outputs alike. The latch's q_int and qb_int tracks are not a mirrored pair, so sa_outb has
+q_int beside it and sa_out has qb_int (0.74 and 0.59 fF in the fifth cut).
 
 The extraction of the slice (`signoff extract signoff/sense_slice.toml sense_slice`, capacitance
-only) has the following couplings, summed per pair of nets from `build/extracted/sense_slice.spice`. The offset figures
-come from the offset bench at tt, with RCNT = 3 for the last column
-(`runs/sim/2026-12-24_offset_tt_extracted_slice_tracks`, `_tracks_mc8` and `_macro`).
+only) gives the following wiring per slice, summed over every capacitor on each net of
+`build/extracted/sense_slice.spice`. The cuts are the layouts of commits 30d1fab (first), 0bb706a
+(second), ecef3e0 (fourth) and 384c57f (fifth); the third kept none of its trials. The pre-gain
+and offset come from the offset bench at tt without mismatch, and the access from the macro's
+checkerboard bench at ss with the extracted slice in place of the schematic one, all with
+RCNT = 3 except the first cut's (RCNT = 0).
 
-| Extracted figure | First cut | Second cut, RCNT = 0 | Second cut, RCNT = 3 |
-|---|---|---|---|
-| in1 to sa_outb, in2 to sa_out | 3.38, 3.35 fF | 0.26, 0.37 fF | same |
-| sa_out to set_n, sa_outb to rst_n | 3.10, 3.10 fF | 0.34, 0.34 fF | same |
-| sa_out to sa_en, sa_outb to sa_en | 1.65, 0.23 fF | 0.33, 0.34 fF | same |
-| sa_out to dlat, sa_outb to dlat | 0.14, 2.49 fF | 2.52, 2.52 fF | same |
-| bl_mx to blb_mx | 3.41 fF | 3.41 fF | same |
-| total on sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | same |
-| total on in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | same |
-| pre_gain at tt | 1.46 | 1.81 | 2.31 |
-| offset at tt, no mismatch | 8.5 mV | -2.5 mV | -1.0 mV |
-| offset sigma at tt, eight samples | not run | 6.6 mV | 2.5 mV |
+| Extracted figure | First cut | Second cut | Fourth cut | Fifth cut |
+|---|---|---|---|---|
+| slice height | 79.1 um | 79.1 um | 82.3 um | 68.9 um |
+| in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | 5.1, 5.3 fF | 5.1, 5.3 fF |
+| top1, top2 | 4.0, 4.6 fF | 3.4, 4.5 fF | 2.2, 2.3 fF | 2.2, 2.3 fF |
+| sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | 5.4, 5.3 fF | 5.5, 5.4 fF |
+| az, azb, iso | 8.2, 8.4, 5.4 fF | 7.9, 6.7, 7.1 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF |
+| dlat | 8.0 fF | 8.4 fF | 5.2 fF | 6.0 fF |
+| rst_n, set_n | 6.3, 6.3 fF | 8.6, 8.5 fF | 8.4, 8.4 fF | 3.4, 3.4 fF |
+| qb_int, q_int | 9.0, 8.0 fF | 9.6, 7.9 fF | 6.0, 4.4 fF | 4.7, 4.4 fF |
+| q | 4.9 fF | 10.8 fF | 1.2 fF | 1.8 fF |
+| pre_gain at tt | 1.46 | 2.31 | 3.72 | 3.65 |
+| offset at tt without mismatch | 8.5 mV | -1.0 mV | -2.3 mV | -2.6 mV |
+| access at ss in the macro | not run | 4.80 ns | 4.34 ns | 4.09 ns |
 
-The schematic gives a pre_gain of 4.5 on the same bench. The loss comes from the total
-capacitance on each inverter's input and output, which the trunks set: with one device to a row
-on the 6.4 um pitch, each trunk crosses every row from the auto-zero switches to the inverter
-pMOS. A third cut that moved the data latch's input devices beside the pair shortened the
-outputs but loaded the inputs, and was not kept (see the design notes).
+The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
+`_offset_tt_extracted_slice_macro` and `_macro_checker_ss_ff_extracted_slice` (second),
+`_macro_checker_ss_extracted_slice_attempt2` (fourth) and
+`_macro_checker_ss_extracted_slice_attempt4` (fifth, with the wiring of every cut).
 
-The macro and offset rows still simulate the schematic slice. With the extraction in its place the
-checkerboard bench read without error at ss and ff, but the access at ss was 4.80 ns against the
-specification's 4.0 ns, because sa_en to Q took 1.6 to 1.9 ns against about 0.73 ns on the
-schematic (`runs/sim/2026-12-24_macro_checker_ss_ff_extracted_slice`, extracted slice). Besides
-the outputs, the q trunk carries 10.8 fF and the az, azb, iso and dlat lines 6.7 to 8.4 fF in each
-slice, where the macro netlist estimates 1.28 fF a slice for each control line.
+The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice, which
+reads the checkerboard at ss in 3.52 ns (`runs/sim/2026-12-24_macro_checker_ss_iso_driven`). With
+the extraction in its place the second, fourth and fifth cuts read it at ss without a bit error,
+in 4.80, 4.34 and 4.09 ns against the specification's 4.0 ns. In the fifth cut a read of 0 takes
+1.08 ns from sa_en to the last Q edge and a read of 1 takes 1.31 ns. In a read of 1 the
+amplifier's outputs are 0.30 V apart at sa_en and the lower one is still at 0.66 V 600 ps later,
+so the nand on the losing side sags when dlat rises and holds back the set-reset pair. A trial
+that gave dlat a rail at each latch row made the nands faster and the reads of 0 take 0.98 ns,
+but the deeper sag made the access 4.10 ns, so it was not kept.
 
 | Ports | Layer | Place |
 |---|---|---|
