@@ -259,6 +259,122 @@ The macro configuration keeps the schematic slice until a cut of the layout with
 ``q`` trunks, and control rails that do not run beside each other, and a phase driver sized for
 the extracted lines, read within 4.0 ns.
 
+Fourth cut of the drawn slice still misses access at ss
+-------------------------------------------------------
+The fourth cut keeps one device pair to a row but gathers the amplifier around its trunks. The
+isolation, auto-zero dummy and auto-zero rows lie above the inverter nMOS, the two cross-coupling
+switches share one row, the inverter pMOS follows across the well edge without tie rows between,
+and the data latch's input pMOS and nMOS come next. Both top-plate islands sit in the gap between
+the capacitors, one on each side of the isolation row, so each top-plate trunk is 1.1 um long. The
+az rail lies midway between the islands and iso has one rail on each side of it, so that their
+edges reach both islands alike. The output driver sits at the foot of the slice beside the q port,
+and the slice is now 82.3 um tall. The Vss shields between each inverter's input and output stay,
+because without them the pre-gain rose only to 3.89 while the offset without mismatch grew from
+-2.3 to -4.1 mV.
+
+.. list-table:: Wiring per slice from the extraction, in fF, and offset bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Second cut
+     - Fourth cut
+   * - ``in1``, ``in2``
+     - 7.6, 8.0
+     - 5.1, 5.3
+   * - ``top1``, ``top2``
+     - 3.4, 4.5
+     - 2.2, 2.3
+   * - ``sa_out``, ``sa_outb``
+     - 10.9, 11.2
+     - 5.4, 5.3
+   * - ``q``
+     - 10.8
+     - 1.2
+   * - ``az``, ``azb``, ``iso``
+     - 7.9, 6.7, 7.1
+     - 3.1, 2.4, 4.5
+   * - ``dlat``
+     - 8.4
+     - 5.2
+   * - ``rst_n``, ``set_n``
+     - 8.6, 8.5
+     - 8.4, 8.4
+   * - pre_gain
+     - 2.31
+     - 3.72
+   * - offset without mismatch
+     - -1.0 mV
+     - -2.3 mV
+
+With this extraction in the macro the checkerboard read at ss had no bit error and ``az`` reached
+1.18 V instead of 1.06 V, but the access was 4.34 ns against the specification's 4.0 ns. The
+clock to ``sa_en`` took 2.73 to 2.78 ns, and ``sa_en`` to the last Q edge 1.35 to 1.56 ns against
+0.73 ns on the schematic. The variant without shields, with 1 fF less on each output, read in the
+same time (4.33 ns), so the amplifier outputs no longer set most of that delay. The data latch's
+own wiring is what the cut left unchanged: ``rst_n`` and ``set_n`` run 18.6 um from the input
+pMOS to the set-reset nands, 1.26 fF of their load is to ``dlat``, and ``qb_int`` and ``q_int``
+carry 6.0 and 4.4 fF, all on devices 0.3 to 0.4 um wide. The figures are from
+``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt2`` (extracted slice, RCNT = 3).
+The macro keeps the schematic slice until a cut with the set-reset nands beside the latch's input
+gates reads within 4.0 ns.
+
+Fifth cut of the drawn slice gathers the data latch
+---------------------------------------------------
+The fifth cut keeps the fourth cut's amplifier and redraws the data latch below it. The four
+input pMOS of the set and reset nands share one row under the amplifier's pMOS, and their four
+nMOS share the first row below the well edge, so the amplifier's outputs still end 15.6 um from
+the amplifier. The set-reset pair follows with its four pMOS in the next row of the upper well
+and its four nMOS in the next row of the lower one. In these two rows ``q_int`` has to run on the
+track left of ``qb_int``, so that the two inner gates reach their tracks without crossing, and
+the inner nMOS bring their vss contact one stub pitch lower. The output driver comes last, its
+pMOS in a well of its own at the foot of the slice, and the slice is now 68.9 um tall.
+
+.. list-table:: Wiring per slice from the extraction, in fF
+   :header-rows: 1
+
+   * - Net
+     - Fourth cut
+     - Fifth cut
+   * - ``rst_n``, ``set_n``
+     - 8.4, 8.4
+     - 3.4, 3.4
+   * - ``qb_int``, ``q_int``
+     - 6.0, 4.4
+     - 4.7, 4.4
+   * - ``dlat``
+     - 5.2
+     - 6.0
+   * - ``q``
+     - 1.2
+     - 1.8
+   * - ``sa_out``, ``sa_outb``
+     - 5.4, 5.3
+     - 5.5, 5.4
+   * - pre_gain, offset at tt without mismatch
+     - 3.72, -2.3 mV
+     - 3.65, -2.6 mV
+
+With this extraction in the macro the checkerboard read at ss had no bit error and an access of
+4.09 ns, against 4.34 ns for the fourth cut and the specification's 4.0 ns. ``sa_en`` to the last
+Q edge took 1.08 ns in a read of 0 and 1.31 ns in a read of 1, against 1.35 and 1.55 ns, and
+``rst_n`` or ``set_n`` fell 281 ps after ``dlat`` instead of 413 ps. A trial that gave ``dlat`` a
+rail at each latch row, joined on Metal5 over the vss track, took ``dlat`` from 6.0 to 4.1 fF and
+its coupling to each nand from 0.95 to 0.34 fF. ``dlat`` then rose 34 ps earlier and the reads of
+0 gained another 102 ps, but the access grew to 4.10 ns, so the trial was reverted.
+
+The reads of 1 are held back by the amplifier as much as by the latch wiring. Their outputs are
+0.30 V apart at ``sa_en`` against 0.42 V in the reads of 0, and 600 ps later the lower output is
+still at 0.66 V. When ``dlat`` rises the nand on the losing side sags (``rst_n`` to 0.94 V), which
+weakens the pull-down of ``qb_int``, so ``qb_int`` falls 272 ps after ``q_int`` rises. In the
+trial ``dlat`` came earlier and the sag went to 0.76 V, which is why its reads of 1 did not gain.
+Capacitors deleted from the extraction, as bounds rather than layouts, gain on the slowest read of
+slice_read at ss 96 ps without the 1.38 fF between ``q_int`` and ``qb_int`` and 480 ps without any
+wiring on the latch nets. The two cross-coupled nodes are neighbours because both halves of the
+pair share one row. A trial with ``qb_int`` on track 9 cut that coupling to 0.58 fF but put 1.08 fF
+onto ``set_n`` and gained 12 ps, so it was not kept. The figures are from
+``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4`` (extracted slice, RCNT = 3).
+The macro keeps the schematic slice.
+
 Block benches loaded the bitlines with grounded capacitors
 ----------------------------------------------------------
 ``replica_delay`` and ``column_read`` typed out the precharge, equaliser, mux and coupling

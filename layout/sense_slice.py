@@ -20,9 +20,13 @@ LAYER = {
 PIN = {"metal3": (30, 2), "metal4": (50, 2)}
 TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
 
+# series nodes joined on metal1 within their row, without a track
+LOCAL = {"q_mid"}
+
 # devices, top row first
 # a row is a tie ("ptap", "ntap"), a region break ("nwell" or "pwell"), or a list of devices:
-# (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side)
+# (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side[, "drop"])
+# "drop" moves the bottom contact one stub pitch down, clear of the stubs of its own row
 # the two devices of a pair are mirror images about the centre of the slice
 ROWS = [
     "pwell",
@@ -57,6 +61,11 @@ ROWS = [
     "straps",
     "pwell",
     "ptap",
+    "spacer",
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xsa.xiso1.xs", "n", 0.4, 0.13, "in1", "iso", "top1", 2.05, "l"),
+     ("xsa.xiso2.xs", "n", 0.4, 0.13, "in2", "iso", "top2", 3.95, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xaz1.xd", "n", 0.2, 0.13, "in1", "azb", "in1", 2.05, "l"),
      ("xsa.xaz2.xd", "n", 0.2, 0.13, "in2", "azb", "in2", 4.15, "r"),
@@ -65,19 +74,13 @@ ROWS = [
      ("xsa.xaz1.xs", "n", 0.4, 0.13, "sa_outb", "az", "in1", 2.05, "l"),
      ("xsa.xaz2.xs", "n", 0.4, 0.13, "sa_out", "az", "in2", 3.95, "r"),
      ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
-    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
-     ("xsa.xiso1.xs", "n", 0.4, 0.13, "in1", "iso", "top1", 2.05, "l"),
-     ("xsa.xiso2.xs", "n", 0.4, 0.13, "top2", "iso", "in2", 3.95, "r"),
-     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
     [("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 0.7, "l"),
      ("xsa.xinv1.xn", "n", 0.8, 0.26, "vss", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xn", "n", 0.8, 0.26, "vss", "in2", "sa_out", 3.55, "r"),
      ("dummy", "n", 0.4, 0.26, "vss", "vss", "vss", 5.3, "r")],
-    [("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 3.0, "l")],
-    [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 3.0, "r")],
-    "ptap",
+    [("xsa.xcc2.xs", "n", 0.4, 0.13, "in1", "sa_en", "sa_out", 1.0, "l"),
+     ("xsa.xcc1.xs", "n", 0.4, 0.13, "sa_outb", "sa_en", "in2", 5.0, "r")],
     "nwell",
-    "ntap",
     [("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 0.7, "l"),
      ("xsa.xinv1.xp.a", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xp.a", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
@@ -86,28 +89,32 @@ ROWS = [
      ("xsa.xinv1.xp.b", "p", 0.8, 0.26, "vdd", "in1", "sa_outb", 2.05, "l"),
      ("xsa.xinv2.xp.b", "p", 0.8, 0.26, "vdd", "in2", "sa_out", 3.55, "r"),
      ("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 5.3, "r")],
-    [("xdl.xrst.xpa", "p", 0.3, 0.13, "vdd", "sa_outb", "rst_n", 1.5, "l"),
-     ("xdl.xset.xpa", "p", 0.3, 0.13, "vdd", "sa_out", "set_n", 4.6, "r")],
-    [("xdl.xrst.xpb", "p", 0.3, 0.13, "vdd", "dlat", "rst_n", 1.5, "l"),
-     ("xdl.xset.xpb", "p", 0.3, 0.13, "vdd", "dlat", "set_n", 4.6, "r")],
-    [("xdl.xqb.xpa", "p", 0.4, 0.13, "vdd", "rst_n", "qb_int", 1.5, "l"),
-     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 4.5, "r")],
-    [("xdl.xqb.xpb", "p", 0.4, 0.13, "vdd", "q_int", "qb_int", 2.6, "l")],
-    [("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 2.6, "r")],
-    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 2.6, "l")],
     "ntap",
+    # data latch
+    [("xdl.xrst.xpb", "p", 0.3, 0.13, "rst_n", "dlat", "vdd", 0.7, "l"),
+     ("xdl.xrst.xpa", "p", 0.3, 0.13, "rst_n", "sa_outb", "vdd", 2.05, "r"),
+     ("xdl.xset.xpa", "p", 0.3, 0.13, "set_n", "sa_out", "vdd", 4.05, "l"),
+     ("xdl.xset.xpb", "p", 0.3, 0.13, "set_n", "dlat", "vdd", 5.4, "r")],
+    # q_int lies left of qb_int, so the inner gates reach their tracks without crossing and
+    # the drains of the two halves leave from opposite ends of the row
+    [("xdl.xqb.xpa", "p", 0.4, 0.13, "qb_int", "rst_n", "vdd", 0.7, "l"),
+     ("xdl.xqb.xpb", "p", 0.4, 0.13, "qb_int", "q_int", "vdd", 1.9, "r"),
+     ("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 4.1, "l"),
+     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 5.3, "r")],
     "pwell",
+    [("xdl.xrst.xnb", "n", 0.3, 0.13, "rst_mid", "dlat", "vss", 0.7, "l"),
+     ("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 2.05, "r"),
+     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.05, "l"),
+     ("xdl.xset.xnb", "n", 0.3, 0.13, "set_mid", "dlat", "vss", 5.4, "r")],
+    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_int", "rst_n", "qb_mid", 0.7, "l"),
+     ("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 1.9, "r", "drop"),
+     ("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 4.1, "l", "drop"),
+     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 5.3, "r")],
+    [("xdl.xdrv.xn", "n", 0.5, 0.13, "q", "qb_int", "vss", 5.5, "l")],
     "ptap",
-    [("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 1.5, "l"),
-     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.6, "r")],
-    [("xdl.xrst.xnb", "n", 0.3, 0.13, "vss", "dlat", "rst_mid", 1.5, "l"),
-     ("xdl.xset.xnb", "n", 0.3, 0.13, "vss", "dlat", "set_mid", 4.6, "r")],
-    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_mid", "rst_n", "qb_int", 1.5, "l"),
-     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 4.5, "r")],
-    [("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 2.6, "l")],
-    [("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 2.6, "r")],
-    [("xdl.xdrv.xn", "n", 0.5, 0.13, "vss", "qb_int", "q", 2.6, "l")],
-    "ptap",
+    "nwell",
+    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 3.9, "l")],
+    "ntap",
 ]
 
 TRACKS = {
@@ -115,27 +122,26 @@ TRACKS = {
     "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
     "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
-    "top1": [2], "in1": [3], "iso": [4, 9], "sa_en": [4, 9], "sa_outb": [5], "azb": [6], "az": [7],
-    "sa_out": [8], "in2": [10], "top2": [11],
-    "rst_n": [2], "qb_int": [3], "q": [4, 9], "dlat": [6, 7], "q_int": [10], "set_n": [11],
-    "rst_mid": [5], "qb_mid": [5], "set_mid": [8], "q_mid": [8],
+    "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [5, 8], "sa_outb": [5],
+    "az": [6, 7], "sa_out": [8], "in2": [10], "top2": [11],
+    "dlat": [2, 11], "rst_n": [3], "rst_mid": [4], "qb_mid": [5], "q_int": [6], "qb_int": [7],
+    "q_mid": [8], "set_mid": [9], "set_n": [10], "q": [11],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
-BALANCED = {"iso": 1.4, "az": 1.95, "azb": 2.8}
 
-# sa_en gates sit in two rows, one per trunk, and a rail midway gives both trunks the same length
-MIDWAY = ["sa_en"]
-
-# vss fills the free stretches of the tracks between each inverter's input and output
-SHIELDS = [("vss", 4, "in1"), ("vss", 9, "in2")]
-
-# q gets a second trunk on the mirror track, joined to the first under the bottom tie, so that
-# its edge reaches both amplifier outputs alike
-JOINED = ["q"]
+# rails of the amplifier's switch lines, placed about the middle of the capacitor pair so that
+# their edges kick both top-plate islands and both bottom plates alike
+CENTRED = {"az": [0.0], "iso": [-1.71, 1.71]}
 
 TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
 BOTTOM_PORTS = ["q"]
+
+# room above the isolation row for the upper capacitor, below the plate straps
+SPACER = 4.9
+
+# vss between each inverter's input and output trunks, where both run
+SHIELDS = [("vss", 4, "in1", "sa_outb"), ("vss", 9, "in2", "sa_out")]
 
 SPACE = {"metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.25}
 REGION_GAP = 0.6
@@ -161,6 +167,7 @@ class Slice:
         self.ends = {}
         self.reserved = []
         self.psd = []
+        self.local = {}
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
@@ -194,7 +201,7 @@ class Slice:
         self.cell.insert(db.DCellInstArray(device.cell_index(), trans))
 
     def device(self, entry, y0):
-        name, kind, w, l, bottom, gate, top, x0, side = entry
+        name, kind, w, l, bottom, gate, top, x0, side, *options = entry
         offset, length = channel(w, l)
         model = "nmos" if kind == "n" else "pmos"
         # narrow devices get 0.3 um of active under their contacts, centred on the channel
@@ -223,12 +230,24 @@ class Slice:
 
         # source and drain fingers
         low, high = x0 + 0.145, x0 + w - 0.145
-        for net, y_via, y_bar in ((bottom, y0 - 0.3, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
+        y_bottom = y0 - 0.3 - (0.55 if "drop" in options else 0.0)
+        for net, y_via, y_bar in ((bottom, y_bottom, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
             target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
             x = x0 + w / 2 if high < low else min(max(target, low), high)
             self.box("metal1", x - 0.145, y_via - 0.145 * (1 if y_via < y_bar else -1), x + 0.145, y_bar)
+            if net in LOCAL:
+                self.local.setdefault(net, []).append((x, y_via))
+                continue
             self.square("via1", x, y_via, 0.19)
             self.stub(x, y_via, net)
+
+    def join(self):
+        for net, ((x1, y1), (x2, y2)) in self.local.items():
+            middle = (x1 + x2) / 2
+            self.box("metal1", x1, y1 - 0.145, middle + 0.1, y1 + 0.145)
+            self.box("metal1", middle - 0.1, min(y1, y2) - 0.145, middle + 0.1, max(y1, y2) + 0.145)
+            self.box("metal1", middle - 0.1, y2 - 0.145, x2, y2 + 0.145)
+        self.local = {}
 
     def tie(self, y, kind):
         net = "vss" if kind == "ptap" else "vdd"
@@ -267,6 +286,8 @@ class Slice:
                 rows.append((entry, region, TIE_HEIGHT))
             elif entry == "straps":
                 rows.append((entry, region, 1.6))
+            elif entry == "spacer":
+                rows.append((entry, region, SPACER))
             else:
                 rows.append((entry, region, max(channel(d[2], d[3])[1] for d in entry) + 1.15))
         self.height = sum(height for _, _, height in rows)
@@ -287,6 +308,10 @@ class Slice:
                 self.psd = []
                 for device in entry:
                     self.device(device, y0)
+                    # the capacitor pair is centred on the isolation switches' top-plate side
+                    if device[0] == "xsa.xiso1.xs":
+                        self.middle = y0 + channel(device[2], device[3])[1] + 0.3
+                self.join()
                 if self.psd:
                     self.box("psd", min(b[0] for b in self.psd), self.psd[0][1],
                              max(b[2] for b in self.psd), self.psd[0][3])
@@ -301,22 +326,15 @@ class Slice:
             if wells.get(region):
                 self.box("nwell", 0.0, low, PITCH, high)
 
-        self.capacitors(spans[2][1])
-
-        # the amplifier's switch lines get one rail under each capacitor, at equal distances
-        # from the middle of the pair, so that their edges kick both plates alike
-        for net, offset in BALANCED.items():
-            self.rail(net, self.middle - offset)
-            self.rail(net, self.middle + offset)
+        self.capacitors()
+        for net, offsets in CENTRED.items():
+            for offset in offsets:
+                self.rail(net, self.middle + offset)
 
         # other control rails at the first row that uses each line
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
-            if net in BALANCED:
-                continue
-            if net in MIDWAY:
-                gate_ys = [gate_y for gate_y, _, _, gates in levels if net in gates]
-                self.rail(net, sum(gate_ys) / len(gate_ys))
+            if net in CENTRED:
                 continue
             for gate_y, low_y, high_y, gates in levels:
                 if net not in gates:
@@ -328,16 +346,6 @@ class Slice:
                     break
             else:
                 raise SystemExit(f"no room for the {net} rail")
-
-        # second trunks
-        for net in JOINED:
-            first, second = TRACKS[net]
-            y = min(self.rails["vss"])
-            self.box("metal2", TRACK[first] - 0.1, y - 0.145, TRACK[second] + 0.1, y + 0.145, net)
-            ys = self.ends[(net, first)] + [y]
-            for track in (first, second):
-                self.square("via2", TRACK[track], y, 0.19)
-                self.ends[(net, track)] = list(ys)
 
         # trunks
         for net, ys in self.rails.items():
@@ -359,32 +367,32 @@ class Slice:
             self.box("metal3", x - 0.1, low, x + 0.1, high, net)
 
         # shields
-        for net, track, beside in SHIELDS:
+        for net, track, inner, outer in SHIELDS:
             x = TRACK[track]
-            ys = self.ends[(beside, TRACKS[beside][0])]
-            low, high = min(ys) - 0.15, max(ys) + 1.0
-            taken = sorted((box.bottom, box.top) for layer, box, _ in self.wires
-                           if layer == "metal3" and abs(box.center().x - x) < 0.01)
-            edges = [low] + [y for span in taken for y in span] + [high]
-            edges = [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
-            for bottom, top in edges:
-                bottom, top = max(bottom + SPACE["metal3"], low), min(top - SPACE["metal3"], high)
-                taps = [y for y in self.rails[net] if bottom + 0.15 < y < top - 0.15]
-                if top - bottom > 1.0 and taps:
-                    self.box("metal3", x - 0.1, bottom, x + 0.1, top, net)
-                    for y in taps:
-                        self.square("via3", x, y, 0.19)
+            inner_ys, outer_ys = (self.ends[(name, TRACKS[name][0])] for name in (inner, outer))
+            low = max(min(inner_ys), min(outer_ys)) - 0.15
+            high = min(max(inner_ys), max(outer_ys)) + 0.15
+            taps = [box.center().y for layer, box, other in self.wires
+                    if layer == "metal2" and other == net and box.left < x - 0.1 and box.right > x + 0.1
+                    and low < box.center().y < high]
+            if not taps:
+                raise SystemExit(f"no {net} stub under the shield on track {track}")
+            self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+            for y in taps:
+                self.square("via2", x, y, 0.19)
 
-    def capacitors(self, top):
-        island_top = top - 2.3
-        mim_top1 = island_top - 0.31 - 0.3 - 0.6 - CAP_SIDE
-        mim_top2 = mim_top1 - 5.1
-        island_bottom = mim_top2 - 0.6 - 0.3 - 0.31
+    def capacitors(self):
+        # both top-plate islands sit in the gap between the capacitors, next to the isolation
+        # row; their TopMetal1 tabs are offset in height to keep the wide TopMetal1 spacing
+        island_top, island_bottom = self.middle + 1.14, self.middle - 1.14
+        mim_top1 = island_top + 0.31 + 0.3 + 0.6
+        mim_top2 = island_bottom - 0.31 - 0.3 - 0.6 - CAP_SIDE
         x_mim = (PITCH - CAP_SIDE) / 2
-        self.middle = (mim_top1 + mim_top2) / 2 + CAP_SIDE / 2
+        if mim_top1 + CAP_SIDE + 0.6 > self.straps[0] - 0.5:
+            raise SystemExit("the upper capacitor reaches the plate straps")
         for y_mim, plate, x_island, y_island, tm1 in (
-                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, mim_top1 + 0.54, 2.48, island_top + 0.63)),
-                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, island_bottom - 0.63, 5.56, mim_top2 + 3.06))):
+                (mim_top1, "bl_mx", TRACK[3], island_top, (0.84, island_top - 0.63, 2.48, mim_top1 + 3.06)),
+                (mim_top2, "blb_mx", TRACK[10], island_bottom, (3.92, mim_top2 + 0.54, 5.56, island_bottom + 0.63))):
             self.pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"}, db.DCplxTrans(1, 0, False, x_mim, y_mim))
             self.wires.append(("metal5", db.DBox(x_mim - 0.6, y_mim - 0.6, x_mim + CAP_SIDE + 0.6,
                                                  y_mim + CAP_SIDE + 0.6), plate))
