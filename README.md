@@ -58,7 +58,7 @@ yet, are listed in `signoff/pending`.
 | Stock flow routing violations (flow_routed) | 0 | not built, pending |  |  |  |
 | Stock flow setup slack (flow_setup_slack) | at least 0 ns | not built, pending |  |  |  |
 | Stock flow hold slack (flow_hold_slack) | at least 0 ns | not built, pending |  |  |  |
-| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 5.755 um | tt | layout, three abutted slices | runs/sim/2026-12-24_layout_rules_tt |
+| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
 | Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/sim/2026-12-24_layout_rules_tt |
 | Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/sim/2026-12-24_slice_read_corners_signoff |
 
