@@ -5,10 +5,10 @@ The plan was reviewed twice before and during the first cut. The table keeps eac
 that held, its severity, the fix taken, and the run that covers it with its result so far. R1 to
 R10 come from the first review, S1 and S2 from the second, T1 to T5 from a review of the first
 cut's results, and U1 onwards from the review of the changed phase order (``iso`` falling after
-``sa_en``). Every result below comes from the
-schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on the design of
-2026-12-24 unless stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and
-``runs/ci``. "Not run" means exactly that.
+``sa_en``). Every result below comes from the schematic, since the macro rows still simulate the
+schematic slice, and names its ``signoff sim`` run, all on the design of 2026-12-24 unless
+stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and ``runs/ci``.
+"Not run" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +179,13 @@ schematic (no layout is extracted yet) and names its ``signoff sim`` run, all on
      - The whole CI took 4889 s on 8 cores, with the offset runs three quarters of the CPU and
        one checkerboard run at ss 1452 s.
      - cost and quality, a time-out fails rows
-     - KLU in the macro and offset decks, and 7 offset trials per sample instead of 10.
+     - KLU in the macro and offset decks, 7 offset trials per sample instead of 10, and an
+       offset search that starts from the pre-amplified spread's zero. Step ceilings above
+       50 ps moved the access by more than 5 ps and were not taken. Still open.
      - ``macro_checker --corner ss``: identical figures with KLU, 1051 s of CPU against 1254 s
-       without it, side by side on a loaded machine. The whole CI took 3095 s, with offset
-       samples at 42 s each instead of about 100 s, but the checkerboard and inverse runs at ff
-       took 1218 and 1220 s, so both the 40 min and the 20 min aims are still missed
-       (``runs/ci/2026-12-24_ci_run_2``).
+       without it. The whole CI took 3095 s (``runs/ci/2026-12-24_ci_run_2``) and then 3654 s
+       (``runs/ci/2026-12-24_ci_run_3``), with the checkerboard and inverse runs at ff at 1480
+       to 1559 s, so both the 40 min and the 20 min aims are still missed.
    * - U1
      - With ``iso`` waiting only for ``sa_en`` to pass an NMOS threshold, at ss and -40 C the
        isolation switches opened 557 ps before the cross-coupling switches reached 10 uS, so

@@ -29,28 +29,30 @@ through d_cosim, produces the phases from the clock and the replica.
 
 Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`
 on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
-The macro benches still simulate the schematic slice, and the model is not built. The rows of
-the specification name the whole CI run of the design as it stands, in which `iso` falls only once
-`sa_en` has risen. Each run is recorded under `runs/` with the command that made it. Rows not met, and every part not built
-yet, are listed in `signoff/pending`.
+The macro benches still simulate the schematic slice (see Layout), and the model is not built.
+The rows name the whole CI run of the design as it stands, in which `iso` falls only once
+`sa_en` has risen and precharge waits until `iso` has fallen. Each run is recorded under `runs/`
+with the command that made it. Rows not met, and every part not built yet, are listed in
+`signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 544 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.69 pJ | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.23 mV (1.92 to 3.23 mV over the five corners) | sf | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.01 mV | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.79 mV | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.20 (2.01 against 9.79 mV) | tt | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.23 mV, missed at sf (1.92 to 2.16 mV elsewhere) | sf | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.10 mV | ss, -40 C | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.019 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-24_ci_run_2 |
-| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-24_ci_run_2 |
+| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.35 ns | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 513 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.74 pJ | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.70 mV (2.37 to 3.70 mV over the five corners) | sf | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.53 mV | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.34 mV | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.27 (2.53 against 9.34 mV) | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.70 mV, missed at sf (2.37 to 2.79 mV elsewhere) | sf | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.12 mV | ss, -40 C | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.020 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 246 ps | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Model access time against transistors (model_agreement) | at most 10% | not built, pending |  |  |  |
 | SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | not built |  |  |  |
 | Sequencer testbench failures (sequencer_function) | 0 | not built, pending |  |  |  |
@@ -59,7 +61,7 @@ yet, are listed in `signoff/pending`.
 | Stock flow setup slack (flow_setup_slack) | at least 0 ns | not built, pending |  |  |  |
 | Stock flow hold slack (flow_hold_slack) | at least 0 ns | not built, pending |  |  |  |
 | Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
-| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/sim/2026-12-24_layout_rules_tt |
+| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
 | Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/sim/2026-12-24_slice_read_corners_signoff |
 
 The sense amplifier (`sense_amp`) and the conventional latch it is compared with (`latch_sa`)
@@ -206,9 +208,10 @@ layout_rules of `signoff/piste_sense.toml`.
 The benches run with RCNT = 3 (eight replica cells) and load every Q with 10 fF of wire and a
 kit flip-flop D pin. RCNT = 3 is the recommended count. It is the fastest, and a count is
 recommended only if its least bitline differential at SA_EN over every corner is at least 30 mV
-plus six times the worst corner's offset sigma (30 + 6 x 3.23 = 49 mV with the schematic's
-figures). At RCNT = 3 the least differential is far above that, because the low mux output stops
-near 0.47 V and holds about 600 mV between the mux outputs at SA_EN whatever the count. The
+plus six times the worst corner's offset sigma (30 + 6 x 3.70 = 52 mV with the schematic's
+figures). At RCNT = 3 the least differential is far above that (513 mV at ss in the macro's
+checkerboard read, runs/ci/2026-12-24_ci_run_3), because the low mux output stops near 0.47 V
+and holds about 500 to 600 mV between the mux outputs at SA_EN whatever the count. The
 smaller counts only delay SA_EN.
 
 | RCNT | Replica cells | Access at ss | Least differential at SA_EN, ss | Access at ff | Least differential, ff |
