@@ -706,12 +706,12 @@ measure of the access that does not depend on it. The macro decks keep 50 ps
 
 Phase driver sized for the drawn slice's lines, not kept
 --------------------------------------------------------
-The drawn slice puts 3 to 8.4 fF of wiring on each shared phase line in every slice (``dlat``
-8.35, ``az`` 7.85, ``iso`` 7.13, ``azb`` 6.68, ``pre_n`` 5.97, ``eq_n`` 4.21, ``sa_en`` 3.02 fF),
-where the netlist estimated 1.28 fF. The wire estimates in ``netlist/piste_sense.sp``,
-``bench/other_slices.sp``, ``replica_delay`` and ``column_read`` now hold the extraction's sums over
-the eight slices. Two pairs are kept as coupling instead of load to ground, ``az`` to ``iso``
-(20.8 fF) and ``az`` to ``azb`` (18.7 fF). ``iso`` is boosted before ``az`` rises in the low phase
+The second cut of the drawn slice put 3 to 8.4 fF of wiring on each shared phase line in every
+slice (``dlat`` 8.35, ``az`` 7.85, ``iso`` 7.13, ``azb`` 6.68, ``pre_n`` 5.97, ``eq_n`` 4.21,
+``sa_en`` 3.02 fF), where the netlist estimates 1.28 fF. For this trial the wire estimates in
+``netlist/piste_sense.sp``, ``bench/other_slices.sp``, ``replica_delay`` and ``column_read`` were
+given the extraction's sums over the eight slices, with two pairs as coupling instead of load to
+ground, ``az`` to ``iso`` (20.8 fF) and ``az`` to ``azb`` (18.7 fF). ``iso`` is boosted before ``az`` rises in the low phase
 and then floats on its bootstrap, so the rise of ``az`` lifts it by about 0.24 V at ff, and the
 fall of ``az`` before the word line takes the same step back.
 
