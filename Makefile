@@ -5,7 +5,7 @@ SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl venv stimulus layout typ mc signoff test check clean
+.PHONY: all rtl venv stimulus layout flow typ mc signoff test check clean
 
 all: rtl venv
 
@@ -27,6 +27,9 @@ stimulus: venv
 
 layout: venv
 	$(PYTHON) layout/sense_slice.py
+
+flow:
+	python3 flow/run.py
 
 typ: all
 	signoff sim $(CONFIG) macro_checker macro_inverse macro_pattern --corner tt -j $(JOBS)
