@@ -5,7 +5,7 @@ SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl venv stimulus layout typ mc signoff test check clean
+.PHONY: all rtl sequencer_bench sequencer_reset venv stimulus layout typ mc signoff test check clean
 
 all: rtl venv
 
@@ -13,7 +13,21 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
-rtl: build/rtl/sequencer.vvp
+build/rtl/sequencer_tb.vvp: rtl/sequencer_tb.sv rtl/read_column.sv rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/sequencer_reset_tb.vvp: rtl/sequencer_reset_tb.sv rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_tb.vvp build/rtl/sequencer_reset_tb.vvp
+
+sequencer_bench: build/rtl/sequencer_tb.vvp
+	rtl/simulate.sh $< failures
+
+sequencer_reset: build/rtl/sequencer_reset_tb.vvp
+	rtl/simulate.sh $< unknown_outputs
 
 build/venv/.ready: requirements.txt
 	python3 -m venv build/venv
