@@ -248,6 +248,89 @@ and -40 C (`runs/sim/2026-12-24_phase_sequence_review_u4`). Neither changes the 
 | IDDA, clock held low | 238 uA | 674 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
 | IDDA, clock held high | 0.84 uA | 5.3 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
 
+## Sequencer tests
+
+The sequencer is simulated in Icarus Verilog (`iverilog -g2012 -Wall`, then `vvp`) by two
+testbenches under `rtl/`. `make rtl` compiles both, and each has a target that runs it.
+
+```
+make sequencer_bench   # rtl/sequencer_tb.sv, ends with the line failures = N
+make sequencer_reset   # rtl/sequencer_reset_tb.sv, ends with the line unknown_outputs = N
+```
+
+Each prints one line for every failed check ahead of its figure line and writes its log to
+`build/rtl/`. A target exits non-zero when compilation or simulation fails or when the log does
+not hold exactly one figure line. The figure itself is judged by the benches sequencer_bench and
+sequencer_reset of `signoff/piste_sense.toml`, which run these targets for the rows
+sequencer_function and sequencer_reset.
+
+### Testbench
+
+`sequencer_tb.sv` connects the sequencer to eight instances of the read column model, one for
+each data bit with RCNT = 3, and to a 32 x 8 array held in the bench. While `wr_req` is high the
+array stores `d_q` at `a_q`, and each column reads its bit of the word at `a_q`. The macro has one
+replica, so the done latch of the first column drives the sequencer's `done`. The clock runs at
+100 MHz. CE, WE, A and D are driven 1 ns after the falling edge and made unknown 1 ns after the
+rising edge, so that any use of them away from the rising edge shows as an unknown output. A read
+drives D with the complement of the addressed word.
+
+The requests expected in each phase are listed below.
+
+| Phase | pre_req | lat_req | wr_req | rd_req | wl_req | az_req |
+|---|---|---|---|---|---|---|
+| read, clock high | 0 | 0 | 0 | 1 | 1 | 0 |
+| write, clock high | 0 | 1 | 1 | 0 | 1 | 0 |
+| idle, clock high | 0 | 1 | 0 | 0 | 0 | 0 |
+| clock low | 0 | 0 | 0 | 0 | 0 | 1 |
+| clock low after an access without RBL_DONE | 1 | 0 | 0 | 0 | 0 | 1 |
+| reset, and until the first falling edge after its release | 1 | 0 | 0 | 0 | 0 | 1 |
+
+The cases run in this order.
+
+| Case | Cycles |
+|---|---|
+| reset released with the clock high | reset asserted with the clock low and a write offered during it, release 2.3 ns after a rising edge, then a read at the first rising edge after the falling one |
+| reads | eight words as loaded, all 32 words after they are written, and all 32 again at the end |
+| idle cycles | CE low with WE, A and D unknown, three in a row and single ones between reads and writes |
+| writes | every word, followed by an idle cycle |
+| write then read of one word | four words, each read in the cycle after its write, with 00 and ff among the data |
+| both columns of a pair | words 20, 21, 20, then 9 and 8, then 26 and 27 written and read back to back |
+| withheld rbl_done | four reads and one write whose `rbl_done` is forced low in every column, each followed by checked reads |
+| reset released with the clock low | reset asserted 2.3 ns into a read, a write offered during reset and another at the first rising edge after release, then reads of both words |
+
+The array is loaded, and first written, with the two words of each pair as complements of each
+other, so a read of one column after the other turns every bit of Q. The following checks are made, and each failed one is counted.
+
+- The requests 1 ps after every clock edge, in the middle of each phase, 2 ps before the next edge
+  and 1 ps after reset is asserted equal the table above.
+- No output of the sequencer or of the columns (`done`, Q) is unknown at any of these samples.
+- The requests, `a_q` and `d_q` change only at a clock edge or when reset is asserted.
+- `az_req` and `wl_req` are never high together, nor `pre_req` and `wl_req`. `rd_req` is never
+  high with `wr_req` or `lat_req`, and neither `rd_req` nor `wr_req` is high without `wl_req`.
+- After the rising edge of an access `a_q` and `d_q` equal the sampled A and D, and in any other
+  cycle they hold.
+- Before the falling edge `done` is high in every access whose replica was not withheld, and
+  `done` and every `rbl_done` are low in the others. The addressed word holds the data last
+  written to it, and in a read Q equals that word.
+- In the low phase `done` and every `rbl_done` are low, and Q holds until the next rising edge.
+- Q changes only in a read whose `done` has risen.
+
+A case that made no check, a run in which no check was made and a run that reaches 400 cycles
+each count as a failure as well.
+
+### Reset test
+
+`sequencer_reset_tb.sv` holds 68 sequencers, each simulated from power-up with its own inputs.
+In 4 of them every input, `done` and RST_N are unknown until reset is first asserted. WE, A, D
+and `done` stay unknown throughout, and CE is unknown from 1 ns before each assertion of reset
+until 1 ns after the first falling edge that follows its release, and low otherwise. The other 64 hold CE, WE, `done` and A and D together at each combination of
+levels. For every set of inputs reset is asserted with the clock low or high and released with it
+low or high, and asserted and released a second time at the other levels. From the first
+assertion to the end of the run (185 ns) the outputs are sampled every 500 ps, 1 ps after every
+clock edge and every edge of RST_N, and 1 fs after any change of an output. Every sample in which
+`a_q`, `d_q` or a request has an unknown or floating bit counts one in `unknown_outputs`, and a
+run without a sample counts one.
+
 ## Tools
 
 The IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, GNU make and
