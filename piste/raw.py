@@ -1,8 +1,12 @@
-"""Reader for ngspice raw files, binary or ASCII."""
+"""Reader for ngspice raw files, binary or ASCII, through spicelib's RawRead."""
 
 import re
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
+
+SPICELIB_ERRORS = (SpiceReadException, ValueError, KeyError, IndexError)
 
 
 class RawError(ValueError):
@@ -13,29 +17,53 @@ def read(path):
     """Return {name: array} of the first plot in the file, names in lower case."""
     with open(path, "rb") as stream:
         data = stream.read()
-    names, points, flags, start, binary = _header(data, path)
-    width = len(names)
-    if "complex" in flags:
-        raise RawError(f"{path}: complex plots are not read here")
-    if binary:
-        count = points * width
-        values = np.frombuffer(data, dtype="<f8", count=count, offset=start) if len(data) - start >= count * 8 else None
-        if values is None:
-            raise RawError(f"{path}: the data stop before {points} points of {width} variables")
-        table = values.reshape(points, width)
-    else:
-        table = _ascii_values(data[start:].decode("ascii", "replace"), points, width, path)
-    if points < 2:
-        raise RawError(f"{path}: only {points} points")
-    if not np.all(np.isfinite(table)):
-        raise RawError(f"{path}: the data hold values that are not finite")
-    plain = [_plain(name) for name in names]
+    width, points, binary = _header(data, path)
+
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except SPICELIB_ERRORS as error:
+        raise RawError(f"{path}: {_reason(error, points, width)}") from None
+    if not raw.plots:
+        raise RawError(f"{path}: no plot with data, so this is no raw file")
+    plot = raw.plots[0]
+
+    # numpy refuses a record with two fields of one name, so shared names are caught before
+    # spicelib reads the binary data
+    names = plot.get_trace_names()
+    if len(names) != width:
+        raise RawError(f"{path}: {width} variables announced, {len(names)} listed")
+    plain = [_plain(name.lower()) for name in names]
     if len(set(plain)) != len(plain):
         raise RawError(f"{path}: two variables share a name once v() and i() are dropped")
-    result = {name: table[:, column].copy() for column, name in enumerate(plain)}
+    if any("complex" in flag.lower() for flag in plot.flags):
+        raise RawError(f"{path}: complex plots are not read here")
+
+    try:
+        if binary:
+            plot.read_trace_data(names)
+        table = [np.array(plot.get_trace(name).data, dtype=float) for name in names]
+    except SPICELIB_ERRORS as error:
+        raise RawError(f"{path}: {_reason(error, points, width)}") from None
+
+    if points < 2:
+        raise RawError(f"{path}: only {points} points")
+    if any(len(column) != points for column in table):
+        raise RawError(f"{path}: the data stop before {points} points of {width} variables")
+    if not all(np.all(np.isfinite(column)) for column in table):
+        raise RawError(f"{path}: the data hold values that are not finite")
+    result = dict(zip(plain, table))
     if "time" in result and np.any(np.diff(result["time"]) < 0):
         raise RawError(f"{path}: time runs backwards")
     return result
+
+
+def _reason(error, points, width):
+    text = str(error)
+    if "encoding" in text:
+        return "no 'Title:' line at the start, so this is no raw file"
+    if "Not enough" in text or "too early" in text:
+        return f"the data stop before {points} points of {width} variables ({text})"
+    return text
 
 
 def _plain(name):
@@ -45,40 +73,25 @@ def _plain(name):
 
 
 def _header(data, path):
-    text_end = max(data.find(b"Binary:\n"), data.find(b"Values:\n"))
-    if text_end < 0:
+    """Counts of the first plot, checked before spicelib is given the file.
+
+    spicelib takes the variable list as the record width and only converts No. Points, so a
+    header with a miscounted variable list or a word for a count would otherwise reach it.
+    An ASCII file cut inside its last value still parses, so its data must end a line.
+    """
+    binary_at, values_at = data.find(b"\nBinary:\n"), data.find(b"\nValues:\n")
+    found = [at for at in (binary_at, values_at) if at >= 0]
+    if not found:
         raise RawError(f"{path}: no 'Binary:' or 'Values:' line, so this is no raw file")
-    binary = data.find(b"Binary:\n") == text_end
-    header = data[:text_end].decode("ascii", "replace").split("\n")
-    fields, names, in_variables = {}, [], False
-    for line in header:
-        if in_variables and line.startswith(("\t", " ")) and line.strip():
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
-                raise RawError(f"{path}: garbled variable line {line!r}")
-            names.append(parts[1].lower())
-            continue
-        in_variables = False
-        key, _, value = line.partition(":")
-        if key == "Variables":
-            in_variables = True
-        elif key:
-            fields.setdefault(key.strip(), value.strip())
-    try:
-        width, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: the header lacks No. Variables or No. Points") from None
-    if width != len(names) or width == 0:
-        raise RawError(f"{path}: {width} variables announced, {len(names)} listed")
-    return names, points, fields.get("Flags", "real").lower(), text_end + len(b"Binary:\n"), binary
-
-
-def _ascii_values(text, points, width, path):
-    numbers = re.findall(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", text)
-    expected = points * (width + 1)
-    if len(numbers) < expected:
-        raise RawError(f"{path}: {len(numbers)} numbers where {expected} were expected")
-    table = np.array(numbers[:expected], dtype=float).reshape(points, width + 1)
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise RawError(f"{path}: the point index is out of order")
-    return table[:, 1:]
+    end = min(found)
+    header = data[:end].decode("ascii", "replace")
+    counts = {}
+    for key in ("No. Variables", "No. Points"):
+        match = re.search(rf"(?m)^{re.escape(key)}:\s*(\S*)\s*$", header)
+        if not match or not match[1].isdigit():
+            raise RawError(f"{path}: the header lacks a number for {key}")
+        counts[key] = int(match[1])
+    binary = end == binary_at
+    if not binary and not data.endswith(b"\n"):
+        raise RawError(f"{path}: the ASCII data end inside a line, so the file was cut short")
+    return counts["No. Variables"], counts["No. Points"], binary

@@ -251,7 +251,8 @@ and -40 C (`runs/sim/2026-12-24_phase_sequence_review_u4`). Neither changes the 
 ## Tools
 
 The IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, GNU make and
-Python 3 with the packages in `requirements.txt` (installed into `build/venv`). The project is
+Python 3 with the packages in `requirements.txt` (installed into `build/venv`), among them
+spicelib, whose RawRead reads ngspice's raw files for the measures. The project is
 signed off by `signoff`, the sign-off command installed on the machine: `signoff run
 signoff/piste_sense.toml` judges every row of the specification, and only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
