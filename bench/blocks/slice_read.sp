@@ -73,6 +73,7 @@ xff ffq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 .control
 save v(vdd) v(bl0) v(blb0) v(xs.sa_out) v(az) v(eq_n) v(wl0) v(iso) v(sa_en) v(q) v(xs.bl_mx) v(xs.blb_mx) v(xs.sa_out) v(xs.sa_outb) v(xs.xsa.in1) v(xs.xsa.in2) i(vsup) i(vcol)
 tran 5p 25n
+write slice_read.raw v(xs.bl_mx) v(xs.blb_mx) v(xs.sa_out) v(xs.sa_outb) v(sa_en) v(q)
 meas tran vddv find v(vdd) at=1n
 
 meas tran q_first find v(q) at=14n
