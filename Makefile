@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
+CI_RECORD ?= runs/ci/2026-12-24_ci_run_3.txt
 
-.PHONY: all rtl venv stimulus layout typ mc signoff test check clean
+.PHONY: all rtl venv stimulus layout typ mc datasheet signoff test check clean
 
 all: rtl venv
 
@@ -37,6 +38,10 @@ mc: all
 	  --out build/signoff/mc_seed$(SEED)
 	$(PYTHON) -m piste.mc --runs build/signoff/mc_seed$(SEED)/spec --seed $(SEED) --samples $(N) \
 	  --out runs/mc/seed$(SEED)_n$(N)
+
+# the figures are committed, and the script runs slice_read at tt on one core for the waveforms
+datasheet: all layout
+	$(PYTHON) -m piste.datasheet --ci $(CI_RECORD) --mc runs/mc/seed$(SEED)_n$(N) --out doc/figures
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)

@@ -77,6 +77,9 @@ make check    # build from source, the Python tests, and signoff run on every co
 `make mc SEED=7 N=40` compares the auto-zeroed amplifier with the conventional latch at typical
 and records the samples, both sigmas, their ratio and a histogram under `runs/mc/`.
 `make signoff` runs the sign-off alone, and `make layout` draws the sense slice (see Layout).
+`make datasheet` generates the figures in `doc/figures/` from the CI record `CI_RECORD`, the
+`make mc` record of `SEED` and `N`, a slice_read run at tt that it makes itself, and the drawn
+slice. Each figure's title names its run and whether it comes from the schematic or the layout.
 
 ## Layout
 
