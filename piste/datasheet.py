@@ -26,7 +26,7 @@ MC_BENCHES = ("offset", "latch_offset")
 CONFIG = "signoff/piste_sense.toml"
 LIMITS = "signoff/piste_sense.limits.toml"
 BENCH = "slice_read"
-READ_WINDOW_NS = (15.5, 19.0)
+READ_WINDOW_NS = (15.8, 17.8)
 WAVES = {"xs.bl_mx": "BL_MX", "xs.blb_mx": "BLB_MX", "xs.sa_out": "sa_out", "xs.sa_outb": "sa_outb",
          "sa_en": "sa_en", "q": "q"}
 LAYERS = (("NWell", 31, 0, "#c8c8c8"), ("Activ", 1, 0, "#2e8b57"), ("GatPoly", 5, 0, "#d62728"),
@@ -217,6 +217,8 @@ def plot_access(access, record, source, path):
 
 
 def plot_offsets(found, summary, record, path):
+    from matplotlib.ticker import MaxNLocator
+
     plot, figure = _figure(3.0)
     span = max(abs(value) for values in found.values() for value in values) * 1.05
     bins = np.linspace(-span, span, 31)
@@ -230,6 +232,7 @@ def plot_offsets(found, summary, record, path):
         axes.set_title(f"{titles[bench]}\nsigma {statistics.stdev(values):.2f} mV, mean {statistics.fmean(values):.2f} mV",
                        fontsize=8)
         axes.set_xlabel("input-referred offset (mV)", fontsize=8)
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.tick_params(labelsize=8)
     first.set_ylabel("samples", fontsize=8)
     figure.suptitle(f"Offset at tt, {summary['samples']} mismatch samples each, schematic\n"
@@ -239,7 +242,7 @@ def plot_offsets(found, summary, record, path):
 
 
 def plot_waves(wave, run, path):
-    plot, figure = _figure(4.2)
+    plot, figure = _figure(4.4)
     bitlines, amplifier = figure.subplots(2, 1, sharex=True)
     for label in ("BL_MX", "BLB_MX"):
         bitlines.plot(wave["time"], wave[label], label=label, linewidth=1.2)
@@ -284,7 +287,7 @@ def _commit(*paths):
     """The commit a figure was made at, with a note when the named files differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
     changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *paths], check=False).returncode
-    return head + (" with uncommitted changes" if changed else "")
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
 
 
 def main(argv=None):
@@ -305,8 +308,8 @@ def main(argv=None):
         layout_source = f"{arguments.gds} from make layout, layout/sense_slice.py at {_commit('layout')}"
         raw_path = run_bench(arguments.run)
         wave = read_waves(raw_path)
-        run = (f"run {arguments.run} (signoff sim {CONFIG} {BENCH} --corner tt) at "
-               f"{_commit('bench', 'netlist', 'signoff')}")
+        run = (f"run {arguments.run} at {_commit('bench', 'netlist', 'signoff')}\n"
+               f"(signoff sim {CONFIG} {BENCH} --corner tt -j 1)")
 
         out.mkdir(parents=True, exist_ok=True)
         sizes = {
