@@ -77,6 +77,9 @@ make check    # build from source, the Python tests, and signoff run on every co
 `make mc SEED=7 N=40` compares the auto-zeroed amplifier with the conventional latch at typical
 and records the samples, both sigmas, their ratio and a histogram under `runs/mc/`.
 `make signoff` runs the sign-off alone, and `make layout` draws the sense slice (see Layout).
+`make datasheet` generates the figures in `doc/figures/` from the CI record `CI_RECORD`, the
+`make mc` record of `SEED` and `N`, a slice_read run at tt that it makes itself, and the drawn
+slice. Each figure's title names its run and whether it comes from the schematic or the layout.
 
 ## Layout
 
@@ -334,7 +337,8 @@ run without a sample counts one.
 ## Tools
 
 The IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, GNU make and
-Python 3 with the packages in `requirements.txt` (installed into `build/venv`). The project is
+Python 3 with the packages in `requirements.txt` (installed into `build/venv`), among them
+spicelib, whose RawRead reads ngspice's raw files for the measures. The project is
 signed off by `signoff`, the sign-off command installed on the machine: `signoff run
 signoff/piste_sense.toml` judges every row of the specification, and only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
