@@ -1,7 +1,7 @@
 current_design sequencer
 
 set clk_period 10.0
-set clock_to_output 0.6
+set clock_to_output 1.0
 
 create_clock -name CLK -period $clk_period -waveform [list 0 [expr {$clk_period / 2}]] [get_ports clk]
 

@@ -31,7 +31,9 @@ acore [clk_dig rst_n_dig ce_dig we_dig a0_dig a1_dig a2_dig a3_dig a4_dig d0_dig
 aout [a_q0_dig a_q1_dig a_q2_dig a_q3_dig a_q4_dig d_q0_dig d_q1_dig d_q2_dig d_q3_dig d_q4_dig d_q5_dig d_q6_dig d_q7_dig az_req_dig wl_req_dig rd_req_dig wr_req_dig lat_req_dig pre_req_dig]
 + [a_q0_int a_q1_int a_q2_int a_q3_int a_q4_int d_q0_int d_q1_int d_q2_int d_q3_int d_q4_int d_q5_int d_q6_int d_q7_int az_req_int wl_req_int rd_req_int wr_req_int lat_req_int pre_req_int] sequencer_dac
 .model sequencer_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
-.model sequencer_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.6n
+* The routed sequencer reaches its outputs up to 0.91 ns after a clock edge at the slow corner
+* with the 5% derate, so the cosim delays every output by 1.0 ns, the figure its flow is held to.
+.model sequencer_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1.0n
 .model sequencer_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p
 
 * output buffers
