@@ -60,6 +60,11 @@ mc: all
 datasheet: all layout
 	$(PYTHON) -m piste.datasheet --ci $(CI_RECORD) --mc runs/mc/seed$(SEED)_n$(N) --out doc/figures
 
+# the model is fitted at typical from its own block runs, then its bit-failure curve is drawn
+model: all
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
+	$(PYTHON) -m piste.model curve --fit build/model/spec/model/tt/model_fit.json --png doc/figures/bit_failure.png
+
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 

@@ -7,14 +7,17 @@ module read_column #(
   parameter real WORDLINE_NS      = 1.0,    // wl_req to the word line at half supply
   parameter real CELL_CURRENT_UA  = 20.0,   // read current of one cell at a full bitline
   parameter real BITLINE_FF       = 25.0,   // bitline, mux and coupling plate seen by the cell
+  parameter real SPLIT_LIMIT_MV   = 1200.0, // split at the mux output once the mux side has shared
+  parameter real MUX_LAG_NS       = 0.0,    // word line to the first split at the mux output
   parameter real REPLICA_FIXED_NS = 0.2,    // detector and done latch
   parameter real REPLICA_SLOPE_NS = 1.6,    // replica charge over one replica cell's current
   parameter real SAEN_NS          = 0.2,    // rbl_done to sa_en at half supply
   parameter real COUPLING         = 0.7,    // coupling capacitor against the amplifier input
   parameter real PRE_GAIN         = 5.0,    // amplifier output split over its input split
+  parameter real OUTPUT_LIMIT_MV  = 1200.0, // pre-amplified split at sa_en, at most
   parameter real OFFSET_MV        = 0.0,    // input-referred offset, at the bitline
   parameter real REGEN_TAU_NS     = 0.1,    // growth time constant of the latched pair
-  parameter real LATCH_NS         = 0.3     // full split to q at half supply
+  parameter real LATCH_NS         = 0.3     // sa_en to q from the largest pre-amplified split
 ) (
   input  logic       az_req,
   input  logic       wl_req,
@@ -28,7 +31,7 @@ module read_column #(
 
   localparam real NS = 1000.0;
 
-  real wordline_at, saen_at, differential_mv, regen_ns;
+  real wordline_at, saen_at, split_mv, differential_mv, amplified_mv, regen_ns;
   int  replica_cells;
   bit  decision;
 
@@ -44,17 +47,19 @@ module read_column #(
     return REPLICA_FIXED_NS + REPLICA_SLOPE_NS / cells;
   endfunction
 
-  // bitline split after t of open word line, clipped at the supply
+  // The cell current charges the bitline capacitance, and the split at the mux output levels
+  // off as the mux side shares it: C dV/dt = I (1 - V / V_limit).
   function automatic real split_at(real open_ns);
-    real volts;
-    volts = CELL_CURRENT_UA * open_ns / BITLINE_FF;
-    return (volts > SUPPLY_V ? SUPPLY_V : volts) * 1000.0;
+    real charging_ns;
+    charging_ns = open_ns - MUX_LAG_NS;
+    if (charging_ns <= 0.0) return 0.0;
+    return SPLIT_LIMIT_MV * (1.0 - $exp(-CELL_CURRENT_UA * 1000.0 * charging_ns / (BITLINE_FF * SPLIT_LIMIT_MV)));
   endfunction
 
-  // exponential growth from the amplified split to a full swing
+  // a smaller pre-amplified split costs exponential growth up to the largest one
   function automatic real regeneration_ns(real start_mv);
     real ratio;
-    ratio = SUPPLY_V * 1000.0 / (start_mv > 1e-3 ? start_mv : 1e-3);
+    ratio = OUTPUT_LIMIT_MV / (start_mv > 1e-3 ? start_mv : 1e-3);
     return ratio > 1.0 ? REGEN_TAU_NS * $ln(ratio) : 0.0;
   endfunction
 
@@ -85,9 +90,11 @@ module read_column #(
     if (rd_req) begin
       #(SAEN_NS * NS);
       saen_at = $realtime;
-      differential_mv = (stored ? 1.0 : -1.0) * split_at((saen_at - wordline_at) / NS) + OFFSET_MV;
+      split_mv = split_at((saen_at - wordline_at) / NS);
+      differential_mv = (stored ? 1.0 : -1.0) * split_mv + OFFSET_MV;
       decision = differential_mv > 0.0;
-      regen_ns = regeneration_ns(PRE_GAIN * COUPLING * (decision ? differential_mv : -differential_mv));
+      amplified_mv = PRE_GAIN * COUPLING * (decision ? differential_mv : -differential_mv);
+      regen_ns = regeneration_ns(amplified_mv);
       #((regen_ns + LATCH_NS) * NS);
       q = decision;
     end
