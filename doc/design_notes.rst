@@ -788,3 +788,33 @@ the schematic's read energy at ss from 2.44 to 3.20 pJ, which was not run at tt,
 of 4.0 pJ stood at 3.69 pJ before, and the boost of the one-slice settling bench to 197 mV
 against its own row of 200 mV. Their loads are those of the second cut, whose line wiring the
 fourth cut cuts by a third to a half.
+
+Sequencer slower than its simulated delay
+-----------------------------------------
+The macro benches simulated the sequencer with a clock-to-output of 0.6 ns, and the flow's SDC
+held the synthesised sequencer to it. Routed at the slow corner with the 5% derate, the worst
+output (``wl_req`` from the falling-edge register) arrives 0.91 ns after its clock edge, so the
+setup slack was -0.31 ns after four layouts. The clock tree costs 0.29 ns, because the Liberty
+fanout limit of 8 forces a buffer level, the register 0.30 ns and the kit's only xor2 0.21 ns,
+which leaves about 0.63 ns as the least this structure reaches. The cosim delay is now 1.0 ns
+and the SDC holds every output to it, with 84 ps of setup slack left
+(``runs/flow/2026-12-25_sequencer_flow``). Every access is 0.40 ns longer for it, 3.75 ns at ss
+on the schematic (``runs/model/2026-12-25_model_ss``).
+
+Negative values in a composed vector
+------------------------------------
+``replica_timing`` printed no ``iso_to_sa_en_ps`` once ``iso`` was made to fall after ``sa_en``.
+ngspice's ``compose ... values`` reads a list of negative numbers as one subtraction, so the
+vector became a scalar and its indexing failed. The bench now takes the window from ``sa_en``
+to ``iso``, which is positive.
+
+Model's slice run on ideal phase lines
+--------------------------------------
+The first slice run of the model drove ``iso``, ``sa_en`` and ``dlat`` from sources behind
+1 kOhm with 60 ps edges and opened ``dlat`` 100 ps after ``sa_en``. It gave 496 ps from ``sa_en``
+to ``q`` at ss, against 702 ps in the macro, and the model's access came out 9.6% short of the
+transistors' at ss, just inside the specification's 10%. The slice run now sits behind the phase
+driver and the replica, with the other seven slices as load, and reads a real cell. It gives
+604 ps, and the model is 5.7% short at ss (``runs/model/2026-12-25_model_ss``). The remaining gap
+is the word-line path (the phase run loads the word lines with gate stand-ins, 94 ps faster at
+ss than the macro's array) and 98 ps of ``sa_en`` to ``q``.

@@ -1,8 +1,9 @@
 """Datasheet figures, generated from recorded runs into doc/figures by `make datasheet`.
 
 The script writes access_by_corner.png (a CI record), offset_histograms.png (a `make mc` record),
-read_waveforms.png (one slice_read run at tt, which it runs itself) and sense_slice_layout.png
-(the drawn slice of `make layout`). Every title names the run behind the figure and its source.
+read_waveforms.png (one slice_read run at tt, which it runs itself), timing_diagram.png (one
+replica_timing run of the macro at tt, which it runs itself) and sense_slice_layout.png (the drawn
+slice of `make layout`). Every title names the run behind the figure and its source.
 A missing or unreadable input stops it with an error before any figure is written.
 """
 
@@ -29,6 +30,10 @@ BENCH = "slice_read"
 READ_WINDOW_NS = (15.8, 17.8)
 WAVES = {"xs.bl_mx": "BL_MX", "xs.blb_mx": "BLB_MX", "xs.sa_out": "sa_out", "xs.sa_outb": "sa_outb",
          "sa_en": "sa_en", "q": "q"}
+TIMING_BENCH = "replica_timing"
+TIMING_WINDOW_NS = (24.5, 30.5)
+TIMING = (("clk", "CLK"), ("xdut.wl_req", "wl_req"), ("xdut.az", "AZ"), ("xdut.wl_en", "WL_EN"), ("xdut.wl0", "WL"),
+          ("xdut.rbl_done", "RBL_DONE"), ("xdut.iso", "ISO"), ("xdut.sa_en", "SA_EN"), ("q0", "Q[0]"))
 LAYERS = (("NWell", 31, 0, "#c8c8c8"), ("Activ", 1, 0, "#2e8b57"), ("GatPoly", 5, 0, "#d62728"),
           ("Metal1", 8, 0, "#1f77b4"), ("Metal2", 10, 0, "#9467bd"), ("Metal3", 30, 0, "#ff7f0e"),
           ("Metal4", 50, 0, "#8c564b"), ("MIM", 36, 0, "#e377c2"))
@@ -129,14 +134,28 @@ def _number(text, where):
 
 # simulation
 
-def run_bench(folder):
-    """Run the read bench at tt on one core and return its raw file."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "-j", "1", "--out", str(folder)]
+def run_bench(folder, bench=BENCH, raw_name=None, at=()):
+    """Run a bench at tt on one core and return its raw file."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(folder), *at]
     subprocess.run(command, check=True)
-    found = sorted(Path(folder).rglob(f"{BENCH}.raw"))
+    raw_name = raw_name or f"{bench}.raw"
+    found = sorted(Path(folder).rglob(raw_name))
     if len(found) != 1:
-        raise RecordError(f"{folder}: {len(found)} files {BENCH}.raw after the run, where one was expected")
+        raise RecordError(f"{folder}: {len(found)} files {raw_name} after the run, where one was expected")
     return found[0]
+
+
+def read_timing(path, window=TIMING_WINDOW_NS):
+    """Time in ns and the phase lines of one macro read, cut to the window."""
+    wave = raw.read(path)
+    missing = [name for name in ["time", *(name for name, _ in TIMING)] if name not in wave]
+    if missing:
+        raise RecordError(f"{path}: the run wrote no {', '.join(missing)}")
+    time = wave["time"] * 1e9
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise RecordError(f"{path}: the run spans {time[0]:.2f} to {time[-1]:.2f} ns, not {window[0]} to {window[1]} ns")
+    keep = (time >= window[0]) & (time <= window[1])
+    return {"time": time[keep], **{label: wave[name][keep] for name, label in TIMING}}
 
 
 def read_waves(path, window=READ_WINDOW_NS):
@@ -283,6 +302,22 @@ def plot_layout(found, size, source, path):
     return _save(plot, figure, path)
 
 
+def plot_timing(wave, run, path):
+    plot, figure = _figure(4.8)
+    axes = figure.add_subplot()
+    for place, (_, label) in enumerate(TIMING):
+        level = wave[label] / max(float(np.max(wave[label])), 1e-3)
+        offset = (len(TIMING) - 1 - place) * 1.4
+        axes.plot(wave["time"], level + offset, linewidth=1.1)
+        axes.text(wave["time"][0] - 0.05, offset + 0.3, label, ha="right", va="center", fontsize=7)
+    axes.set_yticks([])
+    axes.set_xlabel("time (ns)", fontsize=8)
+    axes.tick_params(labelsize=8)
+    axes.set_title(f"Read of ff at the clock edge of 25 ns, macro at tt, RCNT = 3, schematic\n{run}", fontsize=9)
+    figure.tight_layout()
+    return _save(plot, figure, path)
+
+
 def _commit(*paths):
     """The commit a figure was made at, with a note when the named files differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
@@ -296,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--mc", required=True, help="a make mc record folder")
     parser.add_argument("--gds", default="build/gds/sense_slice.gds")
     parser.add_argument("--run", default=f"build/datasheet/{BENCH}", help="folder for the slice_read run")
+    parser.add_argument("--timing-run", default=f"build/datasheet/{TIMING_BENCH}",
+                        help="folder for the replica_timing run")
     parser.add_argument("--out", default="doc/figures")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -311,12 +348,18 @@ def main(argv=None):
         run = (f"run {arguments.run} at {_commit('bench', 'netlist', 'signoff')}\n"
                f"(signoff sim {CONFIG} {BENCH} --corner tt -j 1)")
 
+        timing_path = run_bench(arguments.timing_run, TIMING_BENCH, "timing.raw", ("--at", "rcnt=3"))
+        timing = read_timing(timing_path)
+        timing_run = (f"run {arguments.timing_run} at {_commit('bench', 'netlist', 'rtl', 'signoff')}\n"
+                      f"(signoff sim {CONFIG} {TIMING_BENCH} --corner tt --at rcnt=3 -j 1)")
+
         out.mkdir(parents=True, exist_ok=True)
         sizes = {
             "access_by_corner.png": plot_access(access, ci_record, ci_source, out / "access_by_corner.png"),
             "offset_histograms.png": plot_offsets(found, summary, Path(arguments.mc).as_posix().rstrip("/"),
                                                   out / "offset_histograms.png"),
             "read_waveforms.png": plot_waves(wave, run, out / "read_waveforms.png"),
+            "timing_diagram.png": plot_timing(timing, timing_run, out / "timing_diagram.png"),
             "sense_slice_layout.png": plot_layout(polygons, size, layout_source, out / "sense_slice_layout.png"),
         }
     except (OSError, RecordError, raw.RawError, subprocess.CalledProcessError) as error:

@@ -278,6 +278,7 @@ def saen_saving_pct(parameters, vts, latch):
 
 
 def offsets(header, netlist, folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
     found = {}
     for name, deck in OFFSET_DECKS.items():
         found[name] = []
@@ -326,7 +327,7 @@ def bench(folder, corner, vdd):
 
 # bit-failure curve
 
-def curve(record, png):
+def curve(record, png, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -334,7 +335,8 @@ def curve(record, png):
     parameters = record["parameters"]
     if "vts" not in record:
         raise ModelError("the fit holds no offset, so it was not made at typical")
-    delays = np.linspace(0.0, 0.8, 161)
+    latest = saen_delay_ns(parameters, record["latch"])
+    delays = np.linspace(parameters["wl_en_to_wl_ns"] - 0.02, latest + 0.05, 241)
     open_ps = (delays - parameters["wl_en_to_wl_ns"]) * 1e3
     split = split_curve(open_ps, parameters["split_limit_mv"], parameters["mux_lag_ns"] * 1e3,
                         parameters["split_slope_mv_per_ps"])
@@ -348,7 +350,7 @@ def curve(record, png):
     axes.set_ylim(1e-15, 1.0)
     axes.set_xlabel("WL_EN to SA_EN (ns)")
     axes.set_ylabel("bit-failure probability")
-    axes.set_title("model fitted at tt, python -m piste.model", fontsize=8)
+    axes.set_title(f"Model fitted at tt from {source}\n(python -m piste.model)", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(png)
@@ -374,7 +376,7 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
         else:
             record = json.loads(Path(arguments.fit).read_text())
-            for label, sigma, delay in curve(record, arguments.png):
+            for label, sigma, delay in curve(record, arguments.png, arguments.fit):
                 print(f"{label}: sigma {sigma:.3f} mV, WL_EN to SA_EN {delay * 1e3:.1f} ps at {FAILURE_PROBABILITY:g}")
             print(f"saen_saving_pct = {record['figures']['saen_saving_pct']:.4g}")
     except (OSError, ValueError, KeyError, ModelError, subprocess.TimeoutExpired) as error:

@@ -218,3 +218,31 @@ def test_ci_record_with_a_corner_missing_stops_the_script(tmp_path, capsys):
     assert datasheet.main(["--ci", str(record), "--mc", str(CASES / "mc_record"), "--out", str(out)]) == 1
     assert "macro_checker at ff" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.fixture(scope="module")
+def timing_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("timing")
+    shutil.copy(CASES / "macro_timing.sp", folder)
+    subprocess.run(["ngspice", "-b", "macro_timing.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "timing.raw"
+
+
+def test_timing_in_ns_with_known_edges(timing_raw):
+    wave = datasheet.read_timing(timing_raw)
+    rising = {label: wave["time"][np.argmax(wave[label] > 0.6)] for label in ("CLK", "SA_EN", "Q[0]")}
+    assert rising["CLK"] == pytest.approx(25.05, abs=0.02)
+    assert rising["SA_EN"] == pytest.approx(27.93, abs=0.02)
+    assert rising["Q[0]"] == pytest.approx(28.45, abs=0.02)
+    falling = wave["time"][np.argmax(wave["ISO"] < 0.75)]
+    assert falling == pytest.approx(28.22, abs=0.02)
+
+
+def test_timing_without_the_phase_lines_fails(rc_raw):
+    with pytest.raises(datasheet.RecordError, match="wrote no"):
+        datasheet.read_timing(rc_raw["binary"])
+
+
+def test_timing_window_outside_the_run_fails(timing_raw):
+    with pytest.raises(datasheet.RecordError, match="spans"):
+        datasheet.read_timing(timing_raw, window=(30.0, 40.0))

@@ -138,3 +138,16 @@ def test_model_access_grows_with_a_small_split(tmp_path):
     expected = 1.0 + 0.2 + 0.2 + 0.2 + 0.1 * math.log(1e4 / split) + 0.3
     assert figures["bl_diff_mv"] == pytest.approx(split, rel=1e-3)
     assert figures["access_ns"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_curve_needs_the_offsets_of_a_typical_fit(tmp_path):
+    with pytest.raises(model.ModelError, match="no offset"):
+        model.curve({"parameters": PARAMETERS}, tmp_path / "curve.png", "fit.json")
+
+
+def test_curve_of_a_typical_fit(tmp_path):
+    record = {"parameters": PARAMETERS, "vts": {"mean_mv": 0.0, "sigma_mv": 2.0}, "latch": {"mean_mv": 0.0, "sigma_mv": 8.0}}
+    rows = model.curve(record, tmp_path / "curve.png", "fit.json")
+    assert [row[0] for row in rows] == ["auto-zeroed", "conventional latch"]
+    assert rows[0][2] < rows[1][2]
+    assert (tmp_path / "curve.png").stat().st_size > 1000

@@ -77,6 +77,8 @@ xff7 capture7 capture_n7 clk q7 rst_n vddd 0 sg13g2_dfrbp_1
 * the cosim bridges would otherwise force trtol to 1
 set xtrtol=7
 run
+write timing.raw v(clk) v(xdut.wl_req) v(xdut.az) v(xdut.wl_en) v(xdut.wl0) v(xdut.rwl) v(xdut.rbl_done)
++ v(xdut.iso) v(xdut.sa_en) v(q0) v(xdut.xslice0.bl_mx) v(xdut.xslice0.blb_mx)
 let va = v(vdda)[0]
 let vd = v(vddd)[0]
 let half = 0.5 * va

@@ -1,0 +1,160 @@
+piste-sense datasheet
+=====================
+
+piste-sense is a 256-bit SRAM read macro, 32 words of 8 bits, on IHP SG13G2. Every transistor is
+an sg13_lv device on a 1.2 V supply, specified from 1.08 to 1.32 V and from -40 to 125 C, and a
+read is correct within 4 ns of the rising clock edge at the slow corner (1.08 V, 125 C) from a
+100 MHz clock. Its 16 x 16 array of 6T cells is read through a 2:1 column mux into eight sense
+slices. Each slice senses with an auto-zeroed, pre-amplifying inverter pair behind two cap_cmim
+coupling capacitors, and a replica bitline fires the sense enable.
+
+Every figure below comes from ngspice runs of the schematic netlists, except where a table or
+caption names the drawn layout or the model. Each names the run that made it. Runs of
+2026-12-24 delayed the sequencer's outputs by 0.6 ns and those of 2026-12-25 by 1.0 ns, the
+clock-to-output that the routed sequencer is held to. The delay moves access time alone.
+
+Pins
+----
+
+============  ===============  ================================================================
+Pin           Direction        Description
+============  ===============  ================================================================
+CLK           input            100 MHz clock, 50% duty cycle
+RST_N         input            asynchronous reset of the sequencer, active low
+CE, WE        input            access and write enables, sampled at the rising clock edge
+A[4:0]        input            address, A[4:1] selects the row and A[0] the column of each pair
+D[7:0]        input            write data, sampled at the rising clock edge
+RCNT[1:0]     input, static    replica cells on the replica bitline: 2, 4, 6 or 8
+Q[7:0]        output           read data, held until the next read
+VDDA          supply           every transistor block of the macro
+VDDD          supply           the sequencer and its output buffers
+VSS           ground
+============  ===============  ================================================================
+
+CE, WE, A and D must be stable 4 ns before the rising clock edge, as every bench drives them. Q
+is specified into 10 fF of wire and a kit flip-flop D pin. RCNT = 3 is the recommended count.
+
+Read cycle
+----------
+
+A read starts at the rising clock edge. The sequencer registers the address and raises its
+requests 1.0 ns later. The phase driver turns off the equaliser and the unselected mux device,
+ends auto-zero, and raises the word line and the replica word line together. Once the replica
+bitline has fallen past its detector, ISO opens, SA_EN cross-couples the pair and DLAT passes the
+decision to Q. Precharge returns after ISO has fallen. At the falling clock edge DLAT closes Q,
+the amplifier is released and auto-zero runs through the clock-low half. A write follows the
+same order with the write driver on the selected column. After reset the first access may
+follow the first falling clock edge.
+
+.. figure:: figures/timing_diagram.png
+
+   Phase lines of one read at tt, RCNT = 3, from a run of the macro (replica_timing) that
+   ``make datasheet`` makes. Schematic.
+
+.. figure:: figures/read_waveforms.png
+
+   Bitlines at the mux outputs, amplifier outputs, SA_EN and Q of one read of a slice at tt
+   (slice_read). Schematic.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C, wcs passives), sf (1.08 V, -40 C), fs
+(1.08 V, 125 C) and ff (1.32 V, -40 C, bcs passives).
+
+=====================================================  =======  =======  =======  =======  =======
+Figure                                                 tt       ss       sf       fs       ff
+=====================================================  =======  =======  =======  =======  =======
+Clock-to-data access, ns (limit 4.0 at ss)             2.73     3.75     3.21     3.20     2.15
+Least bitline differential at SA_EN, mV                603      513      530      525      710
+Read energy from VDDA per 8-bit read, pJ               3.74     2.44     2.32     2.91     6.54
+Average IDDA at 100 MHz, reading, mA                   0.31     0.23     0.22     0.27     0.50
+Offset sigma after auto-zero, mV (40 samples)          2.53     2.37     3.70     2.59     2.79
+Offset sigma of the conventional latch, mV             9.34
+=====================================================  =======  =======  =======  =======  =======
+
+Access comes from the macro's transistor read in the model runs (runs/model/2026-12-25_model_*,
+RCNT = 3, reads of 00, ff, 00 and ff), and the fs figure of 3.20 ns was run with the 0.6 ns
+sequencer delay and 0.40 ns added. The other rows come from the whole CI run
+runs/ci/2026-12-24_ci_run_3 (checkerboard read, and the offset benches with 40 mismatch samples
+at each corner). Average IDDA is the read energy over 10 ns and the supply.
+
+.. figure:: figures/access_by_corner.png
+
+   Access by corner of the checkerboard and inverse checkerboard reads in a whole CI run.
+   Schematic.
+
+.. figure:: figures/offset_histograms.png
+
+   Input-referred offset of both amplifiers at tt, 40 mismatch samples each (make mc SEED=7
+   N=40). Schematic.
+
+The two amplifiers have the same total MOS gate area, 1.61 um2. At tt the auto-zeroed pair's
+sigma is 0.27 of the latch's (runs/ci/2026-12-24_ci_run_3), against the specification's 0.5.
+
+Clock stopped
+-------------
+
+While the clock is low the bitlines float at VDDA and the sixteen inverters stay biased at their
+trip points. With the clock high the macro draws only leakage.
+
+===================================================  ===========  ===========
+Figure at 125 C, no mismatch                          fs, 1.08 V   ff, 1.32 V
+===================================================  ===========  ===========
+IDDA, clock held low                                  238 uA       674 uA
+IDDA, clock held high                                 0.84 uA      5.3 uA
+Longest clock-low time after which a read is correct  over 100 us  over 100 us
+Least split at SA_EN in the first read after a stop   72 mV        323 mV
+===================================================  ===========  ===========
+
+The runs are runs/sim/2026-12-24_standby_current_{fs,ff}_125 and
+runs/sim/2026-12-24_floating_bitline_{fs,ff}_125. The first cycle after the clock has been held
+low for more than 3 us must be idle, so that precharge restores the bitlines before an access.
+
+Replica count
+-------------
+
+RCNT sets how many replica cells pull the replica bitline, and so how early SA_EN fires. A count
+is recommended only if its least bitline differential at SA_EN over every corner is at least
+30 mV plus six times the worst corner's offset sigma, 52 mV here. Every count holds about 600 mV,
+because the low mux output stops near 0.47 V whatever the count, and RCNT = 3 is the fastest.
+
+=====  =============  ============  =====================  ============  =====================
+RCNT   Replica cells  Access, ss    Differential, ss       Access, ff    Differential, ff
+=====  =============  ============  =====================  ============  =====================
+0      2              3.666 ns      614 mV                 1.851 ns      828 mV
+1      4              3.548 ns      604 mV                 1.815 ns      817 mV
+2      6              3.508 ns      598 mV                 1.805 ns      811 mV
+3      8              3.496 ns      598 mV                 1.800 ns      812 mV
+=====  =============  ============  =====================  ============  =====================
+
+The table comes from runs/sim/2026-12-24_replica_timing_{ss,ff}_rcnt{0,1,2,3}, with the 0.6 ns
+sequencer delay and before ISO was made to wait for SA_EN. Add 0.40 ns to each access for the
+present sequencer delay.
+
+Model
+-----
+
+A real-number SystemVerilog model of the read column (``rtl/read_column.sv``) gives the access
+time from the word-line path, the cell current into the bitline capacitance, the replica delay
+for each count, the coupling ratio, the pre-gain and the regeneration of the latched pair. Its
+parameters are fitted at each corner from block runs (``python -m piste.model``). Its access
+agrees with the transistor read within 3.0 to 5.7% at ss, sf and ff (runs/model/2026-12-25_model_*).
+
+.. figure:: figures/bit_failure.png
+
+   Bit-failure probability against the delay from WL_EN to SA_EN for both amplifiers, from the
+   model fitted at tt with an offset sigma from its own six mismatch samples (make model). Model.
+
+Layout
+------
+
+The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 68.9 um tall, with
+the inverter pair mirrored about the slice's centre line and the two MIM capacitors stacked over
+it. Its extraction reads both values from both columns at every corner (slice_read of the
+drawn-slice configuration), but the macro with the extracted slice in place takes 4.09 ns at ss
+with the 0.6 ns sequencer delay, so the macro's figures above are those of the schematic slice.
+
+.. figure:: figures/sense_slice_layout.png
+
+   The drawn sense slice, main layers, from ``make layout``. Drawn layout.
