@@ -74,8 +74,7 @@ Offset sigma of the conventional latch, mV             9.34
 =====================================================  =======  =======  =======  =======  =======
 
 Access comes from the macro's transistor read in the model runs (runs/model/2026-12-25_model_*,
-RCNT = 3, reads of 00, ff, 00 and ff), and the fs figure of 3.20 ns was run with the 0.6 ns
-sequencer delay and 0.40 ns added. The other rows come from the whole CI run
+RCNT = 3, reads of 00, ff, 00 and ff). The other rows come from the whole CI run
 runs/ci/2026-12-24_ci_run_3 (checkerboard read, and the offset benches with 40 mismatch samples
 at each corner). Average IDDA is the read energy over 10 ns and the supply.
 
@@ -139,12 +138,18 @@ A real-number SystemVerilog model of the read column (``rtl/read_column.sv``) gi
 time from the word-line path, the cell current into the bitline capacitance, the replica delay
 for each count, the coupling ratio, the pre-gain and the regeneration of the latched pair. Its
 parameters are fitted at each corner from block runs (``python -m piste.model``). Its access
-agrees with the transistor read within 3.0 to 5.7% at ss, sf and ff (runs/model/2026-12-25_model_*).
+agrees with the transistor read within 1.8 to 4.0% at the five corners
+(runs/model/2026-12-25_model_*). At tt it places SA_EN 25% earlier for the auto-zeroed amplifier
+than for the conventional latch at a bit-failure probability of 1e-9 (125 against 168 ps from
+WL_EN), with offset sigmas from six seeds each. The 40-sample sigmas of make mc give 20.7%, and
+the auto-zeroed offset was measured with a later SA_EN than the model places, so the saving is an
+upper bound.
 
 .. figure:: figures/bit_failure.png
 
    Bit-failure probability against the delay from WL_EN to SA_EN for both amplifiers, from the
-   model fitted at tt with an offset sigma from its own six mismatch samples (make model). Model.
+   model fitted at tt with offset sigmas from its own six mismatch samples
+   (runs/model/2026-12-25_model_tt, the curve of make model). Model.
 
 Layout
 ------

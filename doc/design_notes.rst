@@ -813,8 +813,20 @@ Model's slice run on ideal phase lines
 The first slice run of the model drove ``iso``, ``sa_en`` and ``dlat`` from sources behind
 1 kOhm with 60 ps edges and opened ``dlat`` 100 ps after ``sa_en``. It gave 496 ps from ``sa_en``
 to ``q`` at ss, against 702 ps in the macro, and the model's access came out 9.6% short of the
-transistors' at ss, just inside the specification's 10%. The slice run now sits behind the phase
-driver and the replica, with the other seven slices as load, and reads a real cell. It gives
-604 ps, and the model is 5.7% short at ss (``runs/model/2026-12-25_model_ss``). The remaining gap
-is the word-line path (the phase run loads the word lines with gate stand-ins, 94 ps faster at
-ss than the macro's array) and 98 ps of ``sa_en`` to ``q``.
+transistors' at ss with the 0.6 ns sequencer delay, just inside the specification's 10%
+(``runs/model/2026-12-25_model_ss_first_slice_run``). The slice run now sits behind the phase
+driver and the replica, with the other seven slices as load, and reads a real cell. It gave
+604 ps for a falling ``q`` and the model 5.7% short at ss (``runs/model/2026-12-25_model_ss_falling_q_only``),
+but the macro's slowest read turns ``q`` high. The run now reads three times and takes the slower
+direction, 669 ps at ss, and the model is 3.9% short (``runs/model/2026-12-25_model_ss``). The rest
+of the gap is the word-line path, since the phase run loads the word lines with gate stand-ins and
+is 94 ps faster at ss than the macro's array.
+
+Bitline curve fitted above the splits that matter
+-------------------------------------------------
+The first fit of the bitline curve took six splits from 78 mV upwards and extrapolated a lag to
+zero, so the 10 to 70 mV that the bit-failure figures need lay outside the fitted points. Two
+more splits, 15 and 30 ps after the word line, showed the split growing as the square of time
+while the word line rises (1.7 and 5.1 mV at ss), which a plain exponential cannot follow. The
+bitline equation now ramps the cell current up over a fitted rise time, 160 ps at ss, and the
+largest residual over all eight points is 3.6 mV.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before and during the first cut. The table keeps each failing case
 that held, its severity, the fix taken, and the run that covers it with its result so far. R1 to
 R10 come from the first review, S1 and S2 from the second, T1 to T5 from a review of the first
-cut's results, and U1 onwards from the review of the changed phase order (``iso`` falling after
-``sa_en``). Every result below comes from the schematic, since the macro rows still simulate the
+cut's results, U1 onwards from the review of the changed phase order (``iso`` falling after
+``sa_en``), and V1 onwards from the review of the model, the sequencer's testbenches and its flow. Every result below comes from the schematic, since the macro rows still simulate the
 schematic slice, and names its ``signoff sim`` run, all on the design of 2026-12-24 unless
 stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and ``runs/ci``.
 "Not run" means exactly that.
@@ -226,4 +226,65 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
        error, access 3.35 and 1.75 ns
        (``runs/sim/2026-12-24_macro_checker_ss_ff_precharge_after_iso``). The row
        precharge_after_iso holds the order in every macro checkerboard run.
-
+   * - V1
+     - The model bench wrote the first mismatch header before making its folder, so it stopped
+       at tt every time and neither model_agreement nor saen_saving was measured there.
+     - blocks model_agreement at tt
+     - The folder is made first, and a test runs the mismatch loop on a stand-in simulator.
+     - ``model --corner tt``: runs to the end, access 3.0% from the transistors'
+       (``runs/model/2026-12-25_model_tt``).
+   * - V2
+     - Raising the sequencer's cosim delay from 0.6 to 1.0 ns left the README, the pending list
+       and the flow's reason unrecorded, and the access at ss is now 3.75 ns, not 3.35 ns, with
+       6% margin to the specification's 4.0 ns.
+     - a figure is wrong
+     - The README names the 1.0 ns runs, the pending list adds 0.40 ns to the drawn slice's
+       attempts, and the flow's runs are recorded. The plan's 0.6 ns budget line stands as
+       written.
+     - ``model --corner ss``: transistor read 3.75 ns. The whole CI reruns every macro row with
+       1.0 ns. ``runs/flow/2026-12-25_sequencer_flow``: setup slack 84 ps at 1.0 ns, -0.31 ns at
+       0.6 ns.
+   * - V3
+     - The SA_EN saving needs 10 to 70 mV of split, but the bitline curve was fitted from 78 mV
+       upwards, and the auto-zeroed offset comes from a bench that fires SA_EN about 470 ps after
+       the word line, where the model places it 15 to 40 ps after.
+     - the stretch figure may be wrong
+     - The slice run adds splits 15 and 30 ps after the word line and the curve ramps the cell
+       current up with the word line. The offset at the earlier SA_EN is not measured, and is
+       likely larger for the auto-zeroed amplifier, whose pre-gain has not built up by then, so
+       the printed saving is an upper bound. The README says so.
+     - ``model --corner ss``: largest residual 3.6 mV over eight splits from 1.7 mV.
+       ``model --corner tt``: saving 25.2% against the stretch goal of 25%, an upper bound
+       (``runs/model/2026-12-25_model_tt``).
+   * - V4
+     - Six mismatch seeds per amplifier give the saving to within a factor of three: six groups
+       of six from the 40-sample record give 5.4 to 16.0%.
+     - the stretch figure is uncertain
+     - No fix, because the bench may read no recorded run and 40 samples would add 70 minutes
+       of CPU at tt. The README gives the spread.
+     - ``runs/model/2026-12-25_model_tt``: 25.2% from six seeds, 20.7% with the 40 samples of
+       ``runs/mc/seed7_n40``, 14.5 to 30.0% for those samples six at a time.
+   * - V5
+     - The slice run timed ``sa_en`` to ``q`` on a falling ``q``, while the macro's slowest read
+       turns ``q`` high, which spent about 3 points of the 10% on a bias.
+     - uses the row's margin
+     - The slice run reads three times and takes the slower direction.
+     - ``model`` at ss: ``sa_en`` to ``q`` 604 ps falling, 669 ps rising, against 702 ps in the
+       macro; error 5.7% before, 3.9% after (``runs/model/2026-12-25_model_ss``).
+   * - V6
+     - The cell current cancels out of the access figure, since the bitline capacitance is taken
+       as the current over the fitted slope, and the regeneration term is clipped to zero at every
+       corner run, where its time constant from the first 60 ps after ``sa_en`` is implausible
+       (1.29 ns at ss).
+     - clarity
+     - No fix. In the macro's regime the access is a sum of fitted block delays, and the README
+       says so. The time constant acts only for a split smaller than the slice run's.
+     - ``model_fit.json`` of each corner.
+   * - V7
+     - The SDC's output hold bound of 0 ns can never fail, and nothing bounds the skew between
+       ``a_q`` and the requests.
+     - low
+     - No fix. The phase driver enables the predecoders only from ``wl_req`` through a dummy
+       predecoder, and the routed ``a_q`` leave their registers directly, 0.66 ns after the edge
+       against 0.83 to 0.91 ns for the requests.
+     - ``runs/flow/2026-12-25_sequencer_flow`` (paths at 0.6 ns).

@@ -31,7 +31,7 @@ BLOCKS = {
                 [f"{name}_rcnt{count}_ps" for count in range(4) for name in ("rbl_delay", "wl_skew")], {}),
     "slice": ("bench/model/slice.sp",
               ["cell_current_ua", "coupling", "pre_gain", "output_saen_mv", "regen_tau_ps", "saen_to_q_ps", "split_step_ps"]
-              + [f"split_{step}_mv" for step in range(1, 7)], {}),
+              + [f"split_{step}_mv" for step in range(1, 7)] + ["split_15ps_mv", "split_30ps_mv"], {}),
     "read": ("bench/blocks/replica_timing.sp", ["read_errors", "access_ns", "bl_diff_min_mv"], {"rcnt": RCNT}),
 }
 OFFSET_DECKS = {"vts": "bench/offset.sp", "latch": "bench/latch_offset.sp"}
@@ -160,31 +160,44 @@ def fit_replica(delays_ps, skews_ps):
     return {"replica_fixed_ns": fixed / 1e3, "replica_slope_ns": slope / 1e3, "replica_residual_ps": residual}
 
 
-def split_curve(open_ps, limit_mv, lag_ps, slope_mv_per_ps):
+def charging_ps(open_ps, lag_ps, rise_ps):
+    """Cell current integrated over time, in ps at full current, while the word line ramps up over rise."""
     charging = np.maximum(np.asarray(open_ps, float) - lag_ps, 0.0)
-    return limit_mv * (1.0 - np.exp(-slope_mv_per_ps * charging / limit_mv))
+    if rise_ps <= 0:
+        return charging
+    return np.where(charging < rise_ps, charging ** 2 / (2.0 * rise_ps), charging - rise_ps / 2.0)
+
+
+def split_curve(open_ps, limit_mv, lag_ps, slope_mv_per_ps, rise_ps=0.0):
+    return limit_mv * (1.0 - np.exp(-slope_mv_per_ps * charging_ps(open_ps, lag_ps, rise_ps) / limit_mv))
 
 
 def fit_split(times_ps, splits_mv):
-    """Split at the mux output against time after the word line, fitted to
-    V = V_limit (1 - exp(-s (t - lag) / V_limit)), which is linear in t once transformed."""
+    """Split at the mux output against time after the word line, fitted to C dV/dt = I r(t) (1 - V/V_limit),
+    where the cell current ramps up with the word line over its rise time and then holds. The slope
+    s = I/C is linear once the split is transformed, so the search runs over limit, lag and rise only."""
     times, splits = np.asarray(times_ps, float), np.asarray(splits_mv, float)
     if len(times) < 3 or np.any(np.diff(splits) <= 0) or splits[0] <= 0:
         raise ModelError(f"the bitline split {splits.tolist()} mV does not rise from zero")
+    limits = np.linspace(splits.max() * 1.005, splits.max() * 4.0, 300)[:, None]
+    linear = -limits * np.log(1.0 - splits / limits)
     best = None
-    for limit in np.linspace(splits.max() * 1.005, splits.max() * 4.0, 800):
-        linear = -limit * np.log(1.0 - splits / limit)
-        slope, intercept = np.polyfit(times, linear, 1)
-        if slope <= 0:
-            continue
-        lag = -intercept / slope
-        error = float(np.max(np.abs(split_curve(times, limit, lag, slope) - splits)))
-        if best is None or error < best[0]:
-            best = (error, limit, lag, slope)
+    for rise in np.arange(0.0, 201.0, 5.0):
+        for lag in np.arange(-20.0, min(times[0], 80.0), 2.0):
+            charge = charging_ps(times, lag, rise)
+            if np.any(charge <= 0):
+                continue
+            slope = linear @ charge / (charge @ charge)
+            fitted = limits * (1.0 - np.exp(-slope[:, None] * charge / limits))
+            error = np.max(np.abs(fitted - splits), axis=1)
+            index = int(np.argmin(error))
+            if slope[index] > 0 and (best is None or error[index] < best[0]):
+                best = (float(error[index]), float(limits[index, 0]), lag, float(slope[index]), rise)
     if best is None:
         raise ModelError("no bitline curve fits the split")
-    error, limit, lag, slope = best
-    return {"split_limit_mv": limit, "mux_lag_ns": lag / 1e3, "split_slope_mv_per_ps": slope, "split_residual_mv": error}
+    error, limit, lag, slope, rise = best
+    return {"split_limit_mv": limit, "mux_lag_ns": lag / 1e3, "split_slope_mv_per_ps": slope,
+            "wordline_rise_ns": rise / 1e3, "split_residual_mv": error}
 
 
 def fit_parameters(blocks, vdd):
@@ -193,8 +206,9 @@ def fit_parameters(blocks, vdd):
                   "wl_en_to_wl_ns": phase["wl_en_to_wl_ps"] / 1e3}
     parameters |= fit_replica([replica[f"rbl_delay_rcnt{count}_ps"] for count in range(4)],
                               [replica[f"wl_skew_rcnt{count}_ps"] for count in range(4)])
-    times = [step * slice_["split_step_ps"] for step in range(1, 7)]
-    split = fit_split(times, [slice_[f"split_{step}_mv"] for step in range(1, 7)])
+    times = [15.0, 30.0] + [step * slice_["split_step_ps"] for step in range(1, 7)]
+    splits = [slice_["split_15ps_mv"], slice_["split_30ps_mv"]] + [slice_[f"split_{step}_mv"] for step in range(1, 7)]
+    split = fit_split(times, splits)
     parameters |= split
     cell = slice_["cell_current_ua"]
     # s in mV/ps is I/C in uA/fF
@@ -215,6 +229,7 @@ def model_access(parameters, folder, rcnt=RCNT, offset_mv=0.0):
     overrides = {"SUPPLY_V": parameters["supply_v"], "WORDLINE_NS": parameters["wordline_ns"],
                  "CELL_CURRENT_UA": parameters["cell_current_ua"], "BITLINE_FF": parameters["bitline_ff"],
                  "SPLIT_LIMIT_MV": parameters["split_limit_mv"], "MUX_LAG_NS": parameters["mux_lag_ns"],
+                 "WORDLINE_RISE_NS": parameters["wordline_rise_ns"],
                  "REPLICA_FIXED_NS": parameters["replica_fixed_ns"], "REPLICA_SLOPE_NS": parameters["replica_slope_ns"],
                  "SAEN_NS": parameters["saen_ns"], "COUPLING": parameters["coupling"], "PRE_GAIN": parameters["pre_gain"],
                  "OUTPUT_LIMIT_MV": parameters["output_limit_mv"], "OFFSET_MV": offset_mv,
@@ -261,10 +276,12 @@ def failure_probability(split_mv, offset):
 
 def open_time_for(split_mv, parameters):
     """Word line open time that gives a split, the inverse of the bitline curve."""
-    limit = parameters["split_limit_mv"]
+    limit, rise = parameters["split_limit_mv"], parameters["wordline_rise_ns"] * 1e3
     if split_mv >= limit:
         raise ModelError(f"a split of {split_mv:.1f} mV is beyond the bitline's {limit:.1f} mV")
-    return parameters["mux_lag_ns"] - limit / (parameters["split_slope_mv_per_ps"] * 1e3) * math.log(1.0 - split_mv / limit)
+    charge = -limit / parameters["split_slope_mv_per_ps"] * math.log(1.0 - split_mv / limit)
+    charging = math.sqrt(2.0 * rise * charge) if charge < rise / 2.0 else charge + rise / 2.0
+    return parameters["mux_lag_ns"] + charging / 1e3
 
 
 def saen_delay_ns(parameters, offset, probability=FAILURE_PROBABILITY):
@@ -339,7 +356,7 @@ def curve(record, png, source):
     delays = np.linspace(parameters["wl_en_to_wl_ns"] - 0.02, latest + 0.05, 241)
     open_ps = (delays - parameters["wl_en_to_wl_ns"]) * 1e3
     split = split_curve(open_ps, parameters["split_limit_mv"], parameters["mux_lag_ns"] * 1e3,
-                        parameters["split_slope_mv_per_ps"])
+                        parameters["split_slope_mv_per_ps"], parameters["wordline_rise_ns"] * 1e3)
     rows = []
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
     for key, label in (("vts", "auto-zeroed"), ("latch", "conventional latch")):

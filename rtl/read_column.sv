@@ -9,6 +9,7 @@ module read_column #(
   parameter real BITLINE_FF       = 25.0,   // bitline, mux and coupling plate seen by the cell
   parameter real SPLIT_LIMIT_MV   = 1200.0, // split at the mux output once the mux side has shared
   parameter real MUX_LAG_NS       = 0.0,    // word line to the first split at the mux output
+  parameter real WORDLINE_RISE_NS = 0.0,    // the cell current ramps up over this time
   parameter real REPLICA_FIXED_NS = 0.2,    // detector and done latch
   parameter real REPLICA_SLOPE_NS = 1.6,    // replica charge over one replica cell's current
   parameter real SAEN_NS          = 0.2,    // rbl_done to sa_en at half supply
@@ -47,12 +48,15 @@ module read_column #(
     return REPLICA_FIXED_NS + REPLICA_SLOPE_NS / cells;
   endfunction
 
-  // The cell current charges the bitline capacitance, and the split at the mux output levels
-  // off as the mux side shares it: C dV/dt = I (1 - V / V_limit).
+  // The cell current charges the bitline capacitance, ramping up with the word line, and the
+  // split at the mux output levels off as the mux side shares it: C dV/dt = I r(t) (1 - V / V_limit).
   function automatic real split_at(real open_ns);
     real charging_ns;
     charging_ns = open_ns - MUX_LAG_NS;
     if (charging_ns <= 0.0) return 0.0;
+    if (WORDLINE_RISE_NS > 0.0)
+      charging_ns = charging_ns < WORDLINE_RISE_NS ? charging_ns * charging_ns / (2.0 * WORDLINE_RISE_NS)
+                                                  : charging_ns - WORDLINE_RISE_NS / 2.0;
     return SPLIT_LIMIT_MV * (1.0 - $exp(-CELL_CURRENT_UA * 1000.0 * charging_ns / (BITLINE_FF * SPLIT_LIMIT_MV)));
   endfunction
 

@@ -10,6 +10,7 @@ module read_column_access #(
   parameter real BITLINE_FF       = 25.0,
   parameter real SPLIT_LIMIT_MV   = 1200.0,
   parameter real MUX_LAG_NS       = 0.0,
+  parameter real WORDLINE_RISE_NS = 0.0,
   parameter real REPLICA_FIXED_NS = 0.2,
   parameter real REPLICA_SLOPE_NS = 1.6,
   parameter real SAEN_NS          = 0.2,
@@ -38,6 +39,7 @@ module read_column_access #(
   read_column #(
     .SUPPLY_V(SUPPLY_V), .WORDLINE_NS(WORDLINE_NS), .CELL_CURRENT_UA(CELL_CURRENT_UA),
     .BITLINE_FF(BITLINE_FF), .SPLIT_LIMIT_MV(SPLIT_LIMIT_MV), .MUX_LAG_NS(MUX_LAG_NS),
+    .WORDLINE_RISE_NS(WORDLINE_RISE_NS),
     .REPLICA_FIXED_NS(REPLICA_FIXED_NS), .REPLICA_SLOPE_NS(REPLICA_SLOPE_NS), .SAEN_NS(SAEN_NS),
     .COUPLING(COUPLING), .PRE_GAIN(PRE_GAIN), .OUTPUT_LIMIT_MV(OUTPUT_LIMIT_MV),
     .OFFSET_MV(OFFSET_MV), .REGEN_TAU_NS(REGEN_TAU_NS), .LATCH_NS(LATCH_NS)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,7 +18,7 @@ HEADER = """* tt
 """
 
 PARAMETERS = {"supply_v": 1.2, "wordline_ns": 1.0, "wl_en_to_wl_ns": 0.15, "cell_current_ua": 60.0, "bitline_ff": 30.0,
-              "split_limit_mv": 1e6, "mux_lag_ns": 0.0, "split_slope_mv_per_ps": 2.0, "replica_fixed_ns": 0.2,
+              "split_limit_mv": 1e6, "mux_lag_ns": 0.0, "split_slope_mv_per_ps": 2.0, "wordline_rise_ns": 0.0, "replica_fixed_ns": 0.2,
               "replica_slope_ns": 1.6, "saen_ns": 0.2, "coupling": 0.6, "pre_gain": 1e4, "output_limit_mv": 1e4,
               "regen_tau_ns": 0.1, "latch_ns": 0.3}
 
@@ -34,13 +35,22 @@ def test_replica_faster_with_fewer_cells_fails():
         model.fit_replica([300, 400, 500, 600], [0, 0, 0, 0])
 
 
-def test_split_fit_recovers_its_curve():
-    times = np.array([80.0, 160.0, 240.0, 320.0, 400.0, 480.0])
-    splits = model.split_curve(times, 650.0, 20.0, 2.5)
+@pytest.mark.parametrize("rise", [0.0, 40.0])
+def test_split_fit_recovers_its_curve(rise):
+    times = np.array([15.0, 30.0, 80.0, 160.0, 240.0, 320.0, 400.0, 480.0])
+    splits = model.split_curve(times, 650.0, 10.0, 2.5, rise)
     fit = model.fit_split(times, splits)
-    assert fit["split_limit_mv"] == pytest.approx(650.0, rel=0.01)
-    assert fit["mux_lag_ns"] * 1e3 == pytest.approx(20.0, abs=1.0)
-    assert fit["split_slope_mv_per_ps"] == pytest.approx(2.5, rel=0.02)
+    assert fit["split_limit_mv"] == pytest.approx(650.0, rel=0.02)
+    assert fit["mux_lag_ns"] * 1e3 == pytest.approx(10.0, abs=2.0)
+    assert fit["wordline_rise_ns"] * 1e3 == pytest.approx(rise, abs=5.0)
+    assert fit["split_slope_mv_per_ps"] == pytest.approx(2.5, rel=0.05)
+
+
+def test_open_time_inverts_the_split_curve():
+    parameters = dict(PARAMETERS, split_limit_mv=650.0, mux_lag_ns=0.01, split_slope_mv_per_ps=2.5, wordline_rise_ns=0.04)
+    for open_ps in (25.0, 45.0, 200.0):
+        split = float(model.split_curve(open_ps, 650.0, 10.0, 2.5, 40.0))
+        assert model.open_time_for(split, parameters) * 1e3 == pytest.approx(open_ps, abs=0.01)
 
 
 def test_split_that_falls_fails():
@@ -151,3 +161,20 @@ def test_curve_of_a_typical_fit(tmp_path):
     assert [row[0] for row in rows] == ["auto-zeroed", "conventional latch"]
     assert rows[0][2] < rows[1][2]
     assert (tmp_path / "curve.png").stat().st_size > 1000
+
+
+def test_offsets_make_their_folder_and_use_each_seed(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text(HEADER)
+    seen = []
+
+    def fake_simulate(text, folder, wanted, source):
+        seed = int(text.splitlines()[1].split("header_seed")[1].split(".")[0])
+        seen.append((Path(folder).name, seed))
+        return {"offset_mv": float(seed - 100)}
+
+    monkeypatch.setattr(model, "simulate", fake_simulate)
+    found = model.offsets(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "new" / "mismatch")
+    assert found["vts"] == [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    assert ("latch_seed106", 106) in seen and len(seen) == 12
+    assert "mos_tt_mismatch" in (tmp_path / "new" / "mismatch" / "header_seed103.spice").read_text()

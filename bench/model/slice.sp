@@ -8,7 +8,7 @@ model parameters of the sense path, one slice behind the phase driver and replic
 vsup vdd 0 {vdd}
 .options reltol=1e-3 noopiter klu
 
-* columns, row 0 of column 0 holds the 1 read first and row 1 the 0 read second
+* columns, row 0 of column 0 holds the 1 read first and third, row 1 the 0 read second
 xc0 bl0 blb0 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
 xc1 bl1 blb1 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
 .ic v(xc0.xr0.q)={vdd} v(xc0.xr0.qb)=0 v(xc1.xr0.q)=0 v(xc1.xr0.qb)={vdd}
@@ -36,12 +36,12 @@ xc2 bl2 blb2 0 wl1h 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
 vheldbl bl2 0 {vdd}
 vheldblb blb2 0 {vdd}
 
-* sequencer outputs through kit buffers, reads at 3 ns and 13 ns
-vazr azr_src 0 pwl(0 {vdd} 3.6n {vdd} 3.66n 0 8.6n 0 8.66n {vdd} 13.6n {vdd} 13.66n 0)
-vwlr wlr_src 0 pwl(0 0 3.6n 0 3.66n {vdd} 8.6n {vdd} 8.66n 0 13.6n 0 13.66n {vdd})
+* sequencer outputs through kit buffers, reads at 3, 13 and 23 ns
+vazr azr_src 0 pwl(0 {vdd} 3.6n {vdd} 3.66n 0 8.6n 0 8.66n {vdd} 13.6n {vdd} 13.66n 0 18.6n 0 18.66n {vdd} 23.6n {vdd} 23.66n 0)
+vwlr wlr_src 0 pwl(0 0 3.6n 0 3.66n {vdd} 8.6n {vdd} 8.66n 0 13.6n 0 13.66n {vdd} 18.6n {vdd} 18.66n 0 23.6n 0 23.66n {vdd})
 vprr prr_src 0 pwl(0 {vdd} 1.6n {vdd} 1.66n 0)
-vrow0 row0_src 0 pwl(0 0 3.6n 0 3.66n {vdd} 8.6n {vdd} 8.66n 0)
-vrow1 row1_src 0 pwl(0 0 13.6n 0 13.66n {vdd})
+vrow0 row0_src 0 pwl(0 0 3.6n 0 3.66n {vdd} 8.6n {vdd} 8.66n 0 23.6n 0 23.66n {vdd})
+vrow1 row1_src 0 pwl(0 0 13.6n 0 13.66n {vdd} 18.6n {vdd} 18.66n 0)
 vlow low 0 0
 rsrc0 azr_src azr 500
 rsrc1 wlr_src wlr 500
@@ -83,7 +83,7 @@ xff ffq 0 q vdd vdd 0 sg13g2_dfrbpq_1
 .control
 save v(vdd) v(wl1) v(sa_en) v(q) v(xs.bl_mx) v(xs.blb_mx) v(xs.sa_out) v(xs.sa_outb)
 + v(xs.xsa.in1) v(xs.xsa.in2) i(vheldbl)
-tran 10p 18.5n
+tran 10p 28.5n
 let vs = v(vdd)[0]
 let half = 0.5 * vs
 let split = v(xs.blb_mx) - v(xs.bl_mx)
@@ -96,10 +96,15 @@ meas tran split_ref find split at=13.6n
 meas tran input_ref find input_split at=13.6n
 meas tran output_ref find output_split at=13.6n
 
-* bitline split at six even steps from the word line to sa_en, and the held column's cell current
+* bitline split 15 and 30 ps after the word line and at six even steps up to sa_en, and the held
+* column's cell current
 meas tran t_wl when v(wl1)=$&half rise=1
 meas tran t_saen when v(sa_en)=$&half rise=1 td=13n
 let step = (t_saen - t_wl) / 6
+let early1 = t_wl + 15p
+let early2 = t_wl + 30p
+meas tran split_early1 find split at=$&early1
+meas tran split_early2 find split at=$&early2
 let at1 = t_wl + step
 let at2 = t_wl + 2 * step
 let at3 = t_wl + 3 * step
@@ -126,6 +131,10 @@ meas tran output_early find output_abs at=$&early
 meas tran output_later find output_abs at=$&later
 meas tran t_q when v(q)=$&half fall=1 from=t_saen
 
+* the third read turns q the other way
+meas tran t_saen_rise when v(sa_en)=$&half rise=1 td=23n
+meas tran t_q_rise when v(q)=$&half rise=1 from=t_saen_rise
+
 let ps = 1e12
 let mv = 1e3
 let split_step_ps = step * ps
@@ -140,7 +149,11 @@ let coupling = abs((input_saen - input_ref) / (split_6 - split_ref))
 let pre_gain = abs((output_saen - output_ref) / (input_saen - input_ref))
 let output_saen_mv = abs(output_saen - output_ref) * mv
 let regen_tau_ps = 40 / ln(output_later / output_early)
-let saen_to_q_ps = (t_q - t_saen) * ps
+let saen_to_q_fall_ps = (t_q - t_saen) * ps
+let saen_to_q_rise_ps = (t_q_rise - t_saen_rise) * ps
+let saen_to_q_ps = max(saen_to_q_fall_ps, saen_to_q_rise_ps)
+let split_15ps_mv = (split_early1 - split_ref) * mv
+let split_30ps_mv = (split_early2 - split_ref) * mv
 echo "split_step_ps = $&split_step_ps"
 echo "split_1_mv = $&split_1_mv"
 echo "split_2_mv = $&split_2_mv"
@@ -153,6 +166,10 @@ echo "coupling = $&coupling"
 echo "pre_gain = $&pre_gain"
 echo "output_saen_mv = $&output_saen_mv"
 echo "regen_tau_ps = $&regen_tau_ps"
+echo "saen_to_q_fall_ps = $&saen_to_q_fall_ps"
+echo "saen_to_q_rise_ps = $&saen_to_q_rise_ps"
 echo "saen_to_q_ps = $&saen_to_q_ps"
+echo "split_15ps_mv = $&split_15ps_mv"
+echo "split_30ps_mv = $&split_30ps_mv"
 .endc
 .end

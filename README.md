@@ -27,20 +27,20 @@ through d_cosim, produces the phases from the clock and the replica.
 
 ## Results
 
-Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`
-on the design of 2026-12-24, except the last three rows, which come from the drawn sense slice.
-The macro benches still simulate the schematic slice (see Layout), and the model is not built.
-The rows name the whole CI run of the design as it stands, in which `iso` falls only once
-`sa_en` has risen and precharge waits until `iso` has fallen. Each run is recorded under `runs/`
-with the command that made it. Rows not met, and every part not built yet, are listed in
-`signoff/pending`.
+Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`,
+except the layout rows, which come from the drawn sense slice, and the logic and flow rows. The
+macro benches still simulate the schematic slice (see Layout). The rows name the whole CI run of
+2026-12-24, in which the sequencer's outputs were delayed 0.6 ns, or the model runs of 2026-12-25,
+which delay them 1.0 ns, the clock-to-output that the routed sequencer is held to. That delay
+moves access time alone, by 0.40 ns. Each run is recorded under `runs/` with the command that
+made it. Rows not met, and every part not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.35 ns | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.75 ns (3.35 ns with the 0.6 ns sequencer delay) | ss | schematic | runs/model/2026-12-25_model_ss (runs/ci/2026-12-24_ci_run_3) |
 | Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 513 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.74 pJ | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.70 mV (2.37 to 3.70 mV over the five corners) | sf | schematic | runs/ci/2026-12-24_ci_run_3 |
@@ -53,13 +53,14 @@ with the command that made it. Rows not met, and every part not built yet, are l
 | Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
 | Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 246 ps | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Model access time against transistors (model_agreement) | at most 10% | not built, pending |  |  |  |
-| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | not built |  |  |  |
-| Sequencer testbench failures (sequencer_function) | 0 | not built, pending |  |  |  |
-| Sequencer outputs unknown after reset (sequencer_reset) | 0 | not built, pending |  |  |  |
-| Stock flow routing violations (flow_routed) | 0 | not built, pending |  |  |  |
-| Stock flow setup slack (flow_setup_slack) | at least 0 ns | not built, pending |  |  |  |
-| Stock flow hold slack (flow_hold_slack) | at least 0 ns | not built, pending |  |  |  |
+| Model access time against transistors (model_agreement) | at most 10% | 4.0% (3.08 against 3.21 ns; 1.8 to 4.0% over the five corners) | sf | model against schematic | runs/model/2026-12-25_model_{tt,ss,sf,fs,ff} |
+| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | 25.2% (125 against 168 ps), an upper bound from six seeds (see Model) | tt | model | runs/model/2026-12-25_model_tt |
+| Coupling ratio at sa_en (coupling_ratio, own row) | at least 0.5 at ss and ff | 0.550 | ff | schematic | runs/model/2026-12-25_model_ff |
+| Sequencer testbench failures (sequencer_function) | 0 | 0 (2,731 checks over 156 cycles) | logic | Icarus | runs/logic/2026-12-25_sequencer_tests |
+| Sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 (28,828 samples) | logic | Icarus | runs/logic/2026-12-25_sequencer_tests |
+| Stock flow routing violations (flow_routed) | 0 | 0 | slow and fast | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
+| Stock flow setup slack (flow_setup_slack) | at least 0 ns | 0.084 ns | slow | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
+| Stock flow hold slack (flow_hold_slack) | at least 0 ns | 0.198 ns | fast | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
 | Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
 | Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
 | Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/sim/2026-12-24_slice_read_corners_signoff |
@@ -77,9 +78,56 @@ make check    # build from source, the Python tests, and signoff run on every co
 `make mc SEED=7 N=40` compares the auto-zeroed amplifier with the conventional latch at typical
 and records the samples, both sigmas, their ratio and a histogram under `runs/mc/`.
 `make signoff` runs the sign-off alone, and `make layout` draws the sense slice (see Layout).
+`make model` fits the read column's model at typical and plots its bit-failure probability
+against the WL_EN-to-SA_EN delay for both amplifiers into `doc/figures/bit_failure.png` (see
+Model). `make flow` takes the sequencer through the kit's stock OpenROAD flow (see Sequencer
+flow).
 `make datasheet` generates the figures in `doc/figures/` from the CI record `CI_RECORD`, the
 `make mc` record of `SEED` and `N`, a slice_read run at tt that it makes itself, and the drawn
 slice. Each figure's title names its run and whether it comes from the schematic or the layout.
+
+## Model
+
+`rtl/read_column.sv` is a real-number model of one read column, written as its equations. The
+word line opens a fixed path after the clock. The cell current charges the bitline capacitance,
+ramping up with the word line over its rise time, and the split at the mux output levels off as
+the mux side shares it (C dV/dt = I r(t) (1 - V/V_limit)).
+The replica fires `rbl_done` a fixed delay plus a slope over the cell count after the word line,
+and `sa_en` follows it. The input split is the coupling ratio times the bitline split plus the
+offset, the pre-gain multiplies it, and the latched pair regenerates from there with its own time
+constant up to the largest split the slice run reached. `q` follows after the latch delay.
+
+The bench `model` of `signoff/piste_sense.toml` (`python -m piste.model bench`) runs four decks
+through the corner's own header and cells: `bench/model/phase.sp` (sequencer, phase driver, row
+decoder and replica, for the word-line path and `rbl_done` to `sa_en`), `bench/blocks/replica_delay.sp`
+(the replica at every count), `bench/model/slice.sp` (one slice behind the phase driver reading a
+real cell three times, for the bitline curve, the cell current, the coupling ratio, the pre-gain
+and `sa_en` to `q`, the slower of a falling and a rising `q`) and, as the transistor figure, the macro read `bench/blocks/replica_timing.sp` at RCNT = 3. It
+fits the model, runs it in Icarus (`rtl/read_column_access.sv`) over the same four reads and prints
+`access_error_pct`. At typical it also runs six mismatch seeds of each offset bench, fits both
+sigmas and prints `saen_saving_pct`, the saving in WL_EN-to-SA_EN delay at a bit-failure
+probability of 1e-9 per bit. The run takes about 3.5 minutes at each corner and 12 to 15 minutes
+at typical on one core.
+
+The saving is 25.2% against the stretch goal of 25% (runs/model/2026-12-25_model_tt), with offset
+sigmas of 1.61 and 10.97 mV from the bench's six seeds. It is not a firm figure. The same fit with
+the 40-sample sigmas of `make mc SEED=7 N=40` (2.37 and 9.55 mV) gives 20.7%, and those samples
+taken six at a time give 14.5 to 30.0%. The auto-zeroed amplifier's offset is also measured with
+SA_EN about 470 ps after the word line, while at 1e-9 the model places it 15 ps after, where the
+pre-gain has not built up, so the saving is an upper bound. The bitline slews at about 3 mV/ps at
+tt, so both required splits (10 and 66 mV) come within 30 ps of the word line, and the 110 ps from
+WL_EN to the word line is common to both amplifiers. Over the five corners the model's access
+agrees with the transistors' within 1.8 to 4.0%, the model being the faster. In the macro's regime
+the access is a sum of fitted block delays, because every read's pre-amplified split exceeds the
+slice run's, so the regeneration term is zero.
+
+## Sequencer flow
+
+`flow/run.py` takes `rtl/sequencer.sv` through the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) with the slow and fast Liberty corners, a 5% derate and `flow/sequencer.sdc`, routes it
+and prints the routing and antenna violations and the worst setup and hold slack. The SDC holds
+every output to 1.0 ns after the clock edge that launches it, and the macro's cosim model delays
+the sequencer's outputs by the same 1.0 ns. The flow's own `make lvs` is not used.
 
 ## Layout
 
