@@ -67,16 +67,15 @@ Figure                                                 tt       ss       sf     
 =====================================================  =======  =======  =======  =======  =======
 Clock-to-data access, ns (limit 4.0 at ss)             2.73     3.75     3.21     3.20     2.15
 Least bitline differential at SA_EN, mV                603      513      530      525      710
-Read energy from VDDA per 8-bit read, pJ               3.74     2.44     2.32     2.91     6.54
+Read energy from VDDA per 8-bit read, pJ               3.74     2.44     2.33     2.91     6.54
 Average IDDA at 100 MHz, reading, mA                   0.31     0.23     0.22     0.27     0.50
 Offset sigma after auto-zero, mV (40 samples)          2.53     2.37     3.70     2.59     2.79
 Offset sigma of the conventional latch, mV             9.34
 =====================================================  =======  =======  =======  =======  =======
 
-Access comes from the macro's transistor read in the model runs (runs/model/2026-12-25_model_*,
-RCNT = 3, reads of 00, ff, 00 and ff). The other rows come from the whole CI run
-runs/ci/2026-12-24_ci_run_3 (checkerboard read, and the offset benches with 40 mismatch samples
-at each corner). Average IDDA is the read energy over 10 ns and the supply.
+Every figure comes from the checkerboard read and the offset benches of the whole CI run
+runs/ci/2026-12-25_ci_run (RCNT = 3, 40 mismatch samples at each corner). Average IDDA is the
+read energy over 10 ns and the supply.
 
 .. figure:: figures/access_by_corner.png
 
@@ -89,7 +88,7 @@ at each corner). Average IDDA is the read energy over 10 ns and the supply.
    N=40). Schematic.
 
 The two amplifiers have the same total MOS gate area, 1.61 um2. At tt the auto-zeroed pair's
-sigma is 0.27 of the latch's (runs/ci/2026-12-24_ci_run_3), against the specification's 0.5.
+sigma is 0.27 of the latch's (runs/ci/2026-12-25_ci_run), against the specification's 0.5.
 
 Clock stopped
 -------------
@@ -139,7 +138,7 @@ time from the word-line path, the cell current into the bitline capacitance, the
 for each count, the coupling ratio, the pre-gain and the regeneration of the latched pair. Its
 parameters are fitted at each corner from block runs (``python -m piste.model``). Its access
 agrees with the transistor read within 1.8 to 4.0% at the five corners
-(runs/model/2026-12-25_model_*). At tt it places SA_EN 25% earlier for the auto-zeroed amplifier
+(runs/ci/2026-12-25_ci_run). At tt it places SA_EN 25% earlier for the auto-zeroed amplifier
 than for the conventional latch at a bit-failure probability of 1e-9 (125 against 168 ps from
 WL_EN), with offset sigmas from six seeds each. The 40-sample sigmas of make mc give 20.7%, and
 the auto-zeroed offset was measured with a later SA_EN than the model places, so the saving is an

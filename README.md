@@ -27,43 +27,43 @@ through d_cosim, produces the phases from the clock and the replica.
 
 ## Results
 
-Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff sim`,
-except the layout rows, which come from the drawn sense slice, and the logic and flow rows. The
-macro benches still simulate the schematic slice (see Layout). The rows name the whole CI run of
-2026-12-24, in which the sequencer's outputs were delayed 0.6 ns, or the model runs of 2026-12-25,
-which delay them 1.0 ns, the clock-to-output that the routed sequencer is held to. That delay
-moves access time alone, by 0.40 ns. Each run is recorded under `runs/` with the command that
-made it. Rows not met, and every part not built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff run` in
+the whole CI run of 2026-12-25 (runs/ci/2026-12-25_ci_run), except the layout rows, which come from
+the drawn sense slice, and the logic and flow rows. The macro benches still simulate the schematic
+slice (see Layout). The sequencer's outputs are delayed 1.0 ns in the macro, the clock-to-output
+that the routed sequencer is held to. The runs behind the other records are under `runs/`, each
+with the command that made it. Rows not met, and every part not built yet, are listed in
+`signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.75 ns (3.35 ns with the 0.6 ns sequencer delay) | ss | schematic | runs/model/2026-12-25_model_ss (runs/ci/2026-12-24_ci_run_3) |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 513 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.74 pJ | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.70 mV (2.37 to 3.70 mV over the five corners) | sf | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.53 mV | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.34 mV | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.27 (2.53 against 9.34 mV) | tt | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.70 mV, missed at sf (2.37 to 2.79 mV elsewhere) | sf | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.12 mV | ss, -40 C | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.020 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 246 ps | ff | schematic | runs/ci/2026-12-24_ci_run_3 |
-| Model access time against transistors (model_agreement) | at most 10% | 4.0% (3.08 against 3.21 ns; 1.8 to 4.0% over the five corners) | sf | model against schematic | runs/model/2026-12-25_model_{tt,ss,sf,fs,ff} |
-| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | 25.2% (125 against 168 ps), an upper bound from six seeds (see Model) | tt | model | runs/model/2026-12-25_model_tt |
-| Coupling ratio at sa_en (coupling_ratio, own row) | at least 0.5 at ss and ff | 0.550 | ff | schematic | runs/model/2026-12-25_model_ff |
-| Sequencer testbench failures (sequencer_function) | 0 | 0 (2,731 checks over 156 cycles) | logic | Icarus | runs/logic/2026-12-25_sequencer_tests |
-| Sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 (28,828 samples) | logic | Icarus | runs/logic/2026-12-25_sequencer_tests |
-| Stock flow routing violations (flow_routed) | 0 | 0 | slow and fast | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
-| Stock flow setup slack (flow_setup_slack) | at least 0 ns | 0.084 ns | slow | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
-| Stock flow hold slack (flow_hold_slack) | at least 0 ns | 0.198 ns | fast | routed sequencer | runs/flow/2026-12-25_sequencer_flow |
-| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
-| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-24_ci_run_3 |
-| Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/sim/2026-12-24_slice_read_corners_signoff |
+| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-25_ci_run |
+| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run |
+| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.75 ns (3.35 ns with the former 0.6 ns sequencer delay) | ss | schematic | runs/ci/2026-12-25_ci_run |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 513 mV | ss | schematic | runs/ci/2026-12-25_ci_run |
+| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.74 pJ | tt | schematic | runs/ci/2026-12-25_ci_run |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.70 mV (2.37 to 3.70 mV over the five corners) | sf | schematic | runs/ci/2026-12-25_ci_run |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.53 mV | tt | schematic | runs/ci/2026-12-25_ci_run |
+| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.34 mV | tt | schematic | runs/ci/2026-12-25_ci_run |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.27 (2.53 against 9.34 mV) | tt | schematic | runs/ci/2026-12-25_ci_run |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.70 mV, missed at sf (2.37 to 2.79 mV elsewhere) | sf | schematic | runs/ci/2026-12-25_ci_run |
+| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.12 mV | ss, -40 C | schematic | runs/ci/2026-12-25_ci_run |
+| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.020 mV | ss | schematic | runs/ci/2026-12-25_ci_run |
+| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-25_ci_run |
+| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-25_ci_run |
+| Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 246 ps | ff | schematic | runs/ci/2026-12-25_ci_run |
+| Model access time against transistors (model_agreement) | at most 10% | 4.0% (3.08 against 3.21 ns; 1.8 to 4.0% over the five corners) | sf | model against schematic | runs/ci/2026-12-25_ci_run |
+| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | 25.2% (125 against 168 ps), an upper bound from six seeds (see Model) | tt | model | runs/ci/2026-12-25_ci_run |
+| Coupling ratio at sa_en (coupling_ratio, own row) | at least 0.5 at ss and ff | 0.550 | ff | schematic | runs/ci/2026-12-25_ci_run |
+| Sequencer testbench failures (sequencer_function) | 0 | 0 (2,731 checks over 156 cycles) | logic | Icarus | runs/ci/2026-12-25_ci_run |
+| Sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 (28,828 samples) | logic | Icarus | runs/ci/2026-12-25_ci_run |
+| Stock flow routing violations (flow_routed) | 0 | 0 | slow and fast | routed sequencer | runs/ci/2026-12-25_ci_run |
+| Stock flow setup slack (flow_setup_slack) | at least 0 ns | 0.084 ns | slow | routed sequencer | runs/ci/2026-12-25_ci_run |
+| Stock flow hold slack (flow_hold_slack) | at least 0 ns | 0.198 ns | fast | routed sequencer | runs/ci/2026-12-25_ci_run |
+| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run |
+| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run |
+| Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/ci/2026-12-25_ci_run |
 
 The sense amplifier (`sense_amp`) and the conventional latch it is compared with (`latch_sa`)
 both have a total MOS gate area of 1.61 um2 (1.612 and 1.616 um2, the sum of W x L).
@@ -91,23 +91,30 @@ slice. Each figure's title names its run and whether it comes from the schematic
 `rtl/read_column.sv` is a real-number model of one read column, written as its equations. The
 word line opens a fixed path after the clock. The cell current charges the bitline capacitance,
 ramping up with the word line over its rise time, and the split at the mux output levels off as
-the mux side shares it (C dV/dt = I r(t) (1 - V/V_limit)).
-The replica fires `rbl_done` a fixed delay plus a slope over the cell count after the word line,
-and `sa_en` follows it. The input split is the coupling ratio times the bitline split plus the
-offset, the pre-gain multiplies it, and the latched pair regenerates from there with its own time
-constant up to the largest split the slice run reached. `q` follows after the latch delay.
+the mux side shares it (C dV/dt = I r(t) (1 - V/V_limit)). The replica fires `rbl_done` a fixed
+delay plus a slope over the cell count after the word line, and `sa_en` follows it. The input
+split is the coupling ratio times the bitline split plus the offset, the pre-gain multiplies it,
+and the latched pair regenerates from there with its own time constant up to the largest split
+the slice run reached. `q` follows after the latch delay.
 
 The bench `model` of `signoff/piste_sense.toml` (`python -m piste.model bench`) runs four decks
-through the corner's own header and cells: `bench/model/phase.sp` (sequencer, phase driver, row
-decoder and replica, for the word-line path and `rbl_done` to `sa_en`), `bench/blocks/replica_delay.sp`
-(the replica at every count), `bench/model/slice.sp` (one slice behind the phase driver reading a
-real cell three times, for the bitline curve, the cell current, the coupling ratio, the pre-gain
-and `sa_en` to `q`, the slower of a falling and a rising `q`) and, as the transistor figure, the macro read `bench/blocks/replica_timing.sp` at RCNT = 3. It
-fits the model, runs it in Icarus (`rtl/read_column_access.sv`) over the same four reads and prints
-`access_error_pct`. At typical it also runs six mismatch seeds of each offset bench, fits both
-sigmas and prints `saen_saving_pct`, the saving in WL_EN-to-SA_EN delay at a bit-failure
-probability of 1e-9 per bit. The run takes about 3.5 minutes at each corner and 12 to 15 minutes
-at typical on one core.
+through the corner's own header and cells.
+
+| Deck | Gives |
+|---|---|
+| `bench/model/phase.sp`, sequencer, phase driver, row decoder and replica | clock to word line, `rbl_done` to `sa_en` |
+| `bench/blocks/replica_delay.sp`, the replica at every count | replica delay, fixed part and slope |
+| `bench/model/slice.sp`, one slice behind the phase driver reading a real cell three times | bitline curve, cell current, coupling ratio, pre-gain, `sa_en` to `q` (the slower of a falling and a rising `q`) |
+| `bench/blocks/replica_timing.sp`, the macro at RCNT = 3 | the transistor access it is compared with |
+
+It fits the model, runs it in Icarus (`rtl/read_column_access.sv`) over the same four reads as the
+macro deck and prints `access_error_pct`. At typical it also runs six mismatch seeds of each offset
+bench, fits both sigmas and prints `saen_saving_pct`, the saving in WL_EN-to-SA_EN delay at a
+bit-failure probability of 1e-9 per bit. The run takes about 3.5 minutes at each corner and 12 to
+15 minutes at typical on one core. Over the five corners the model's access agrees with the
+transistors' within 1.8 to 4.0%, the model being the faster. In the macro's regime the access is a
+sum of fitted block delays, because every read's pre-amplified split exceeds the slice run's, so
+the regeneration term is zero.
 
 The saving is 25.2% against the stretch goal of 25% (runs/model/2026-12-25_model_tt), with offset
 sigmas of 1.61 and 10.97 mV from the bench's six seeds. It is not a firm figure. The same fit with
@@ -115,11 +122,8 @@ the 40-sample sigmas of `make mc SEED=7 N=40` (2.37 and 9.55 mV) gives 20.7%, an
 taken six at a time give 14.5 to 30.0%. The auto-zeroed amplifier's offset is also measured with
 SA_EN about 470 ps after the word line, while at 1e-9 the model places it 15 ps after, where the
 pre-gain has not built up, so the saving is an upper bound. The bitline slews at about 3 mV/ps at
-tt, so both required splits (10 and 66 mV) come within 30 ps of the word line, and the 110 ps from
-WL_EN to the word line is common to both amplifiers. Over the five corners the model's access
-agrees with the transistors' within 1.8 to 4.0%, the model being the faster. In the macro's regime
-the access is a sum of fitted block delays, because every read's pre-amplified split exceeds the
-slice run's, so the regeneration term is zero.
+tt, so the required splits (10 mV for the auto-zeroed amplifier, 66 mV for the latch) come 15 and
+58 ps after the word line, and the 110 ps from WL_EN to the word line is common to both.
 
 ## Sequencer flow
 
@@ -227,7 +231,9 @@ in 4.80, 4.34 and 4.09 ns against the specification's 4.0 ns. In the fifth cut a
 amplifier's outputs are 0.30 V apart at sa_en and the lower one is still at 0.66 V 600 ps later,
 so the nand on the losing side sags when dlat rises and holds back the set-reset pair. A trial
 that gave dlat a rail at each latch row made the nands faster and the reads of 0 take 0.98 ns,
-but the deeper sag made the access 4.10 ns, so it was not kept.
+but the deeper sag made the access 4.10 ns, so it was not kept. Every one of these runs delayed
+the sequencer's outputs by 0.6 ns. With the 1.0 ns that the routed sequencer is held to, each
+access is 0.40 ns longer, so the drawn slice would have to give back about half a nanosecond.
 
 | Ports | Layer | Place |
 |---|---|---|
@@ -261,7 +267,7 @@ kit flip-flop D pin. RCNT = 3 is the recommended count. It is the fastest, and a
 recommended only if its least bitline differential at SA_EN over every corner is at least 30 mV
 plus six times the worst corner's offset sigma (30 + 6 x 3.70 = 52 mV with the schematic's
 figures). At RCNT = 3 the least differential is far above that (513 mV at ss in the macro's
-checkerboard read, runs/ci/2026-12-24_ci_run_3), because the low mux output stops near 0.47 V
+checkerboard read, runs/ci/2026-12-25_ci_run), because the low mux output stops near 0.47 V
 and holds about 500 to 600 mV between the mux outputs at SA_EN whatever the count. The
 smaller counts only delay SA_EN.
 
