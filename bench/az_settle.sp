@@ -23,7 +23,7 @@ xff ffq vss q vdd vdd vss sg13g2_dfrbpq_1
 vsup vdd 0 pwl(0 0 0.3n {vdd})
 vcol vddc 0 {vdd}
 
-* sequencer outputs through kit buffers, 0.6 ns after each clock edge
+* sequencer outputs through kit buffers, switching at 5.6 and 10.6 ns
 vazr azr_src 0 pwl(0 {vdd} 5.6n {vdd} 5.66n 0 10.6n 0 10.66n {vdd})
 vwlr wlr_src 0 pwl(0 0 5.6n 0 5.66n {vdd} 10.6n {vdd} 10.66n 0)
 vprr prr_src 0 pwl(0 {vdd} 0.9n {vdd} 0.96n 0)

@@ -34,7 +34,7 @@ xc1 bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
 + v(xc0.xr14.q)=0 v(xc0.xr14.qb)={vdd} v(xc1.xr14.q)={vdd} v(xc1.xr14.qb)=0
 + v(xc0.xr15.q)={vdd} v(xc0.xr15.qb)=0 v(xc1.xr15.q)=0 v(xc1.xr15.qb)={vdd}
 
-* sequencer outputs through kit buffers, 0.6 ns after clock edges at 3, 8, 13 and 18 ns
+* sequencer outputs through kit buffers, switching at 3.6, 8.6, 13.6 and 18.6 ns
 vazr azr_src 0 pwl(0 {vdd} 3.6n {vdd} 3.66n 0 8.6n 0 8.66n {vdd} 13.6n {vdd} 13.66n 0)
 vwlr wlr_src 0 pwl(0 0 3.6n 0 3.66n {vdd} 8.6n {vdd} 8.66n 0 13.6n 0 13.66n {vdd})
 vprr prr_src 0 pwl(0 {vdd} 1.6n {vdd} 1.66n 0)

@@ -39,7 +39,7 @@ xc1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl
 + v(xc0.xr15.q)=0 v(xc0.xr15.qb)={vdd} v(xc1.xr15.q)=0 v(xc1.xr15.qb)={vdd}
 
 * sequencer outputs
-* Requests 0.6 ns after the clock edges and through the sequencer's own kit buffers: a read
+* Requests through the sequencer's own kit buffers: a read
 * of row 1 at 5 ns, the stop from 10 ns, and a read of row 0 at 10 ns + tlow. Every instant
 * that a measure names stays a short decimal, because ngspice passes times between measures
 * as text with six or seven digits, which at 100 us is no finer than 1 ns.
