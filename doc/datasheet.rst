@@ -156,8 +156,10 @@ Layout
 The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 68.9 um tall, with
 the inverter pair mirrored about the slice's centre line and the two MIM capacitors stacked over
 it. Its extraction reads both values from both columns at every corner (slice_read of the
-drawn-slice configuration), but the macro with the extracted slice in place takes 4.09 ns at ss
-with the 0.6 ns sequencer delay, so the macro's figures above are those of the schematic slice.
+drawn-slice configuration, runs/ci/2026-12-25_ci_run, extracted). The macro with the extracted
+slice in place took 4.09 ns at ss with the 0.6 ns sequencer delay
+(runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4, extracted), so the macro's figures
+above are those of the schematic slice.
 
 .. figure:: figures/sense_slice_layout.png
 

@@ -32,8 +32,8 @@ WAVES = {"xs.bl_mx": "BL_MX", "xs.blb_mx": "BLB_MX", "xs.sa_out": "sa_out", "xs.
          "sa_en": "sa_en", "q": "q"}
 TIMING_BENCH = "replica_timing"
 TIMING_WINDOW_NS = (24.5, 30.5)
-TIMING = (("clk", "CLK"), ("xdut.wl_req", "wl_req"), ("xdut.az", "AZ"), ("xdut.wl_en", "WL_EN"), ("xdut.wl0", "WL"),
-          ("xdut.rbl_done", "RBL_DONE"), ("xdut.iso", "ISO"), ("xdut.sa_en", "SA_EN"), ("q0", "Q[0]"))
+TIMING = {"clk": "CLK", "xdut.wl_req": "wl_req", "xdut.az": "AZ", "xdut.wl_en": "WL_EN", "xdut.wl0": "WL",
+          "xdut.rbl_done": "RBL_DONE", "xdut.iso": "ISO", "xdut.sa_en": "SA_EN", "q0": "Q[0]"}
 LAYERS = (("NWell", 31, 0, "#c8c8c8"), ("Activ", 1, 0, "#2e8b57"), ("GatPoly", 5, 0, "#d62728"),
           ("Metal1", 8, 0, "#1f77b4"), ("Metal2", 10, 0, "#9467bd"), ("Metal3", 30, 0, "#ff7f0e"),
           ("Metal4", 50, 0, "#8c564b"), ("MIM", 36, 0, "#e377c2"))
@@ -145,30 +145,27 @@ def run_bench(folder, bench=BENCH, raw_name=None, at=()):
     return found[0]
 
 
-def read_timing(path, window=TIMING_WINDOW_NS):
-    """Time in ns and the phase lines of one macro read, cut to the window."""
+def _cut(path, names, window):
+    """Time in ns and the named vectors under their labels, cut to the window."""
     wave = raw.read(path)
-    missing = [name for name in ["time", *(name for name, _ in TIMING)] if name not in wave]
+    missing = [name for name in ["time", *names] if name not in wave]
     if missing:
         raise RecordError(f"{path}: the run wrote no {', '.join(missing)}")
     time = wave["time"] * 1e9
     if time[0] > window[0] or time[-1] < window[1]:
         raise RecordError(f"{path}: the run spans {time[0]:.2f} to {time[-1]:.2f} ns, not {window[0]} to {window[1]} ns")
     keep = (time >= window[0]) & (time <= window[1])
-    return {"time": time[keep], **{label: wave[name][keep] for name, label in TIMING}}
+    return {"time": time[keep], **{label: wave[name][keep] for name, label in names.items()}}
+
+
+def read_timing(path, window=TIMING_WINDOW_NS):
+    """The phase lines of one macro read."""
+    return _cut(path, TIMING, window)
 
 
 def read_waves(path, window=READ_WINDOW_NS):
-    """Time in ns and the read's vectors in V, cut to the window."""
-    wave = raw.read(path)
-    missing = [name for name in ["time", *WAVES] if name not in wave]
-    if missing:
-        raise RecordError(f"{path}: the run wrote no {', '.join(missing)}")
-    time = wave["time"] * 1e9
-    if time[0] > window[0] or time[-1] < window[1]:
-        raise RecordError(f"{path}: the run spans {time[0]:.2f} to {time[-1]:.2f} ns, not {window[0]} to {window[1]} ns")
-    keep = (time >= window[0]) & (time <= window[1])
-    return {"time": time[keep], **{label: wave[name][keep] for name, label in WAVES.items()}}
+    """The bitlines, amplifier outputs, sa_en and q of one slice read."""
+    return _cut(path, WAVES, window)
 
 
 # layout
@@ -305,7 +302,7 @@ def plot_layout(found, size, source, path):
 def plot_timing(wave, run, path):
     plot, figure = _figure(4.8)
     axes = figure.add_subplot()
-    for place, (_, label) in enumerate(TIMING):
+    for place, label in enumerate(TIMING.values()):
         level = wave[label] / max(float(np.max(wave[label])), 1e-3)
         offset = (len(TIMING) - 1 - place) * 1.4
         axes.plot(wave["time"], level + offset, linewidth=1.1)

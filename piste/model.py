@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from statistics import NormalDist
 
 import numpy as np
 
@@ -222,7 +223,7 @@ def fit_parameters(blocks, vdd):
 
 # model run
 
-def model_access(parameters, folder, rcnt=RCNT, offset_mv=0.0):
+def model_access(parameters, folder, rcnt=RCNT):
     """Access time and least split of the Icarus model over the transistor bench's reads."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -232,7 +233,7 @@ def model_access(parameters, folder, rcnt=RCNT, offset_mv=0.0):
                  "WORDLINE_RISE_NS": parameters["wordline_rise_ns"],
                  "REPLICA_FIXED_NS": parameters["replica_fixed_ns"], "REPLICA_SLOPE_NS": parameters["replica_slope_ns"],
                  "SAEN_NS": parameters["saen_ns"], "COUPLING": parameters["coupling"], "PRE_GAIN": parameters["pre_gain"],
-                 "OUTPUT_LIMIT_MV": parameters["output_limit_mv"], "OFFSET_MV": offset_mv,
+                 "OUTPUT_LIMIT_MV": parameters["output_limit_mv"], "OFFSET_MV": 0.0,
                  "REGEN_TAU_NS": parameters["regen_tau_ns"], "LATCH_NS": parameters["latch_ns"]}
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(folder / "model.vvp")]
     command += [f"-Pread_column_access.{name}={value:.9g}" for name, value in overrides.items()]
@@ -250,15 +251,8 @@ def model_access(parameters, folder, rcnt=RCNT, offset_mv=0.0):
 # offset and bit failures
 
 def z_score(probability):
-    """z with P(N(0,1) > z) = probability, by bisection on erfc."""
-    low, high = 0.0, 40.0
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if 0.5 * math.erfc(middle / math.sqrt(2.0)) > probability:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    """z with P(N(0,1) > z) = probability."""
+    return -NormalDist().inv_cdf(probability)
 
 
 def fit_offset(offsets_mv):

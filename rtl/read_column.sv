@@ -38,6 +38,7 @@ module read_column #(
 
   initial begin
     rbl_done = 1'b0;
+    done = 1'b0;
     q = 1'b0;
   end
 
@@ -73,8 +74,6 @@ module read_column #(
       done = 1'b0;
     else if (rbl_done && wl_req)
       done = 1'b1;
-
-  initial done = 1'b0;
 
   // an access opens the word line and the replica word line together
   always @(posedge wl_req) begin : access

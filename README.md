@@ -233,7 +233,8 @@ so the nand on the losing side sags when dlat rises and holds back the set-reset
 that gave dlat a rail at each latch row made the nands faster and the reads of 0 take 0.98 ns,
 but the deeper sag made the access 4.10 ns, so it was not kept. Every one of these runs delayed
 the sequencer's outputs by 0.6 ns. With the 1.0 ns that the routed sequencer is held to, each
-access is 0.40 ns longer, so the drawn slice would have to give back about half a nanosecond.
+access is 0.40 ns longer (3.35 against 3.75 ns at ss on the schematic, runs/ci/2026-12-24_ci_run_3
+and runs/ci/2026-12-25_ci_run), so the drawn slice would have to give back about half a nanosecond.
 
 | Ports | Layer | Place |
 |---|---|---|
