@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
@@ -18,6 +19,10 @@ RTL = ["rtl/read_column_access.sv", "rtl/read_column.sv", "rtl/sequencer.sv"]
 FAILURE_PROBABILITY = 1e-9
 MISMATCH_SEEDS = range(101, 107)
 RCNT = 3
+
+# The decks of one corner run four at a time, each ngspice on one thread. Run one after another,
+# the typical corner's twelve mismatch decks kept CI's last 470 s on a single core.
+WORKERS = 4
 
 
 class ModelError(RuntimeError):
@@ -288,18 +293,24 @@ def saen_saving_pct(parameters, vts, latch):
     return 100.0 * (1.0 - saen_delay_ns(parameters, vts) / saen_delay_ns(parameters, latch))
 
 
+def run_side_by_side(jobs):
+    """simulate(*job) for every job, WORKERS at a time, with the results in the jobs' order."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(simulate, *job) for job in jobs]
+    return [future.result() for future in futures]
+
+
 def offsets(header, netlist, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
-    found = {}
+    jobs = []
     for name, deck in OFFSET_DECKS.items():
-        found[name] = []
         for seed in MISMATCH_SEEDS:
             sample_header = Path(folder) / f"header_seed{seed}.spice"
             sample_header.write_text(mismatch_header(Path(header).read_text(), seed))
             text = assemble(ROOT / deck, sample_header, netlist)
-            figures = simulate(text, Path(folder) / f"{name}_seed{seed}", ["offset_mv"], f"{deck} seed {seed}")
-            found[name].append(figures["offset_mv"])
-    return found
+            jobs.append((text, Path(folder) / f"{name}_seed{seed}", ["offset_mv"], f"{deck} seed {seed}"))
+    results = iter(run_side_by_side(jobs))
+    return {name: [next(results)["offset_mv"] for _ in MISMATCH_SEEDS] for name in OFFSET_DECKS}
 
 
 # bench
@@ -309,10 +320,9 @@ def bench(folder, corner, vdd):
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
     folder = Path(folder)
-    blocks = {}
-    for name, (deck, wanted, parameters) in BLOCKS.items():
-        text = assemble(ROOT / deck, header, netlist, parameters)
-        blocks[name] = simulate(text, folder / name, wanted, deck)
+    jobs = [(assemble(ROOT / deck, header, netlist, parameters), folder / name, wanted, deck)
+            for name, (deck, wanted, parameters) in BLOCKS.items()]
+    blocks = dict(zip(BLOCKS, run_side_by_side(jobs)))
     if blocks["read"]["read_errors"] != 0:
         raise ModelError(f"the transistor read made {blocks['read']['read_errors']:g} bit errors")
     parameters = fit_parameters({name: blocks[name] for name in ("phase", "replica", "slice")}, vdd)

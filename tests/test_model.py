@@ -1,4 +1,5 @@
 import math
+import time
 from pathlib import Path
 
 import numpy as np
@@ -178,3 +179,24 @@ def test_offsets_make_their_folder_and_use_each_seed(tmp_path, monkeypatch):
     assert found["vts"] == [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
     assert ("latch_seed106", 106) in seen and len(seen) == 12
     assert "mos_tt_mismatch" in (tmp_path / "new" / "mismatch" / "header_seed103.spice").read_text()
+
+
+def test_side_by_side_keeps_the_jobs_order(monkeypatch):
+    def fake_simulate(text, folder, wanted, source):
+        time.sleep(0.05 * (5 - int(text)))
+        return {"value": int(text)}
+
+    monkeypatch.setattr(model, "simulate", fake_simulate)
+    jobs = [(str(number), None, ["value"], "deck") for number in range(5)]
+    assert [result["value"] for result in model.run_side_by_side(jobs)] == [0, 1, 2, 3, 4]
+
+
+def test_side_by_side_raises_a_failed_run(monkeypatch):
+    def fake_simulate(text, folder, wanted, source):
+        if text == "2":
+            raise model.ModelError("ngspice stopped with status 1 on deck 2")
+        return {"value": int(text)}
+
+    monkeypatch.setattr(model, "simulate", fake_simulate)
+    with pytest.raises(model.ModelError, match="deck 2"):
+        model.run_side_by_side([(str(number), None, ["value"], "deck") for number in range(5)])
