@@ -102,9 +102,10 @@ set probe = 0
 * The split at sa_en is linear in the bench current. Trial 0 runs at level 0 and trial 1 at
 * 0.1 towards the other decision, about 4 mV of split at tt. Where both trials leave the
 * pre-amplified spread at iso linear (pre-gain between 1 and 20, spread under 0.2 V), trial 2
-* runs at the level where that spread crosses zero, unless trial 1 already lies beyond it. The latch stage leaves the threshold up
-* to about 0.8 mV of split from there, so the reach around this guess starts at 0.48 mV and
-* doubles up to 1 mV, then grows fourfold. Otherwise, as for the conventional latch, the reach
+* runs at the level where that spread crosses zero, unless trial 1 already lies beyond it. The
+* latch stage leaves the threshold 0.8 mV of split (one sigma) and at most 2.8 mV from there
+* over the 200 samples of a CI run, so the reach around this guess starts at 0.48 mV and
+* doubles up to 3.84 mV, then grows fourfold. Otherwise, as for the conventional latch, the reach
 * starts at 0.1 around level 0 and grows fourfold. The reach grows until the threshold is
 * bracketed or the reach covers plus and minus span mV of split, and once the two closest
 * trials of opposite decision lie within twice the reach the search bisects. Each trial starts
@@ -250,7 +251,7 @@ while $gap gt 0.25
             set reach = $&wider
             if $growth eq 2
               let doubled = 1000*$reach*$scale
-              if doubled gt 0.9
+              if doubled gt 3.5
                 set growth = 4
               end
             end
