@@ -45,7 +45,7 @@ def summary(offsets, latch):
             "latch_sigma_mv": latch_sigma, "latch_mean_mv": statistics.fmean(latch), "sigma_ratio": sigma / latch_sigma}
 
 
-def histogram(offsets, latch, path):
+def histogram(offsets, latch, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
@@ -57,6 +57,7 @@ def histogram(offsets, latch, path):
     axes.hist(offsets, bins=bins, alpha=0.8, label="auto-zeroed amplifier")
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("samples")
+    axes.set_title(title, fontsize=9)
     axes.legend(frameon=False, fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
@@ -87,7 +88,8 @@ def main(argv=None):
              "source: schematic netlists, tt 1.2 V 27 C, fixed mismatch seeds"]
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
-    histogram(list(found["offset"].values()), list(found["latch_offset"].values()), out / "histogram.png")
+    histogram(list(found["offset"].values()), list(found["latch_offset"].values()), out / "histogram.png",
+              f"make mc SEED={arguments.seed} N={arguments.samples}, schematic, tt")
     print("\n".join(lines[2:]))
     return 0
 
