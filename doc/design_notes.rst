@@ -830,3 +830,25 @@ more splits, 15 and 30 ps after the word line, showed the split growing as the s
 while the word line rises (1.7 and 5.1 mV at ss), which a plain exponential cannot follow. The
 bitline equation now ramps the cell current up over a fitted rise time, 160 ps at ss, and the
 largest residual over all eight points is 3.6 mV.
+
+Offset depends on the read before it
+------------------------------------
+The offset bench reads a stored 1 before every trial. Running the trials one after another in a
+single transient, so that each trial read follows the previous trial, moved the 40 offsets at tt
+by -0.46 mV on average and by up to -1.38 mV, while the sigma changed only from 2.53 to 2.59 mV.
+With the read of the 1 kept between trials, a trial two reads back still moved single samples at
+sf by up to 0.37 mV. A read decided close to its threshold thus leaves the amplifier about 1 mV
+away from the state that auto-zero restores in one half cycle, as the data latch's kickback did
+before it was gated. The bench keeps its fresh transient for every trial and its fixed read of
+the 1 (``runs/sim/2026-12-25_ci_time_trials``, runs 7 and 8).
+
+CI over its time
+----------------
+The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. About 58% of the
+macro benches' time and most of the offset trials' time is spent evaluating the PSP model. A
+coarser step, trapezoidal integration, bypass, other gmin stepping and saved states were tried
+and either moved access by more than 5 ps, moved offsets by more than 0.1 mV or saved little
+(``runs/sim/2026-12-25_ci_time_trials``). Two changes were kept. The model bench now runs its
+decks four at a time, because its twelve mismatch decks at tt had kept CI running on one core
+for its last 470 s. The offset search around the pre-amplified guess now doubles its reach up to
+3.84 mV before it grows fourfold, which saves two trials where the guess misses by 1 to 2 mV.
