@@ -844,8 +844,9 @@ the 1 (``runs/sim/2026-12-25_ci_time_trials``, runs 7 and 8).
 
 CI over its time
 ----------------
-The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. About 58% of the
-macro benches' time and most of the offset trials' time is spent evaluating the PSP model. A
+The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. In a macro run about
+60% of the CPU samples fall in the PSP model and the maths library, and in an offset trial the
+matrix load, which is mostly device evaluation, takes 92% of the time. A
 coarser step, trapezoidal integration, bypass, other gmin stepping and saved states were tried
 and either moved access by more than 5 ps, moved offsets by more than 0.1 mV or saved little
 (``runs/sim/2026-12-25_ci_time_trials``). Two changes were kept. The model bench now runs its
