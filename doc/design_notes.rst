@@ -844,12 +844,12 @@ the 1 (``runs/sim/2026-12-25_ci_time_trials``, runs 7 and 8).
 
 CI over its time
 ----------------
-The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. In a macro run about
-60% of the CPU samples fall in the PSP model and the maths library, and in an offset trial the
-matrix load, which is mostly device evaluation, takes 92% of the time. A
-coarser step, trapezoidal integration, bypass, other gmin stepping and saved states were tried
-and either moved access by more than 5 ps, moved offsets by more than 0.1 mV or saved little
-(``runs/sim/2026-12-25_ci_time_trials``). Two changes were kept. The model bench now runs its
-decks four at a time, because its twelve mismatch decks at tt had kept CI running on one core
-for its last 470 s. The offset search around the pre-amplified guess now doubles its reach up to
-3.84 mV before it grows fourfold, which saves two trials where the guess misses by 1 to 2 mV.
+The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. In a macro run about 60%
+of the CPU samples fall in the PSP model and the maths library, and in an offset trial the matrix
+load, which is mostly device evaluation, takes 92% of the time. A coarser step, trapezoidal
+integration, bypass, other gmin stepping and saved states were tried and either moved access by
+more than 5 ps, moved offsets by more than 0.1 mV or saved little
+(``runs/sim/2026-12-25_ci_time_trials``). Two changes were kept. The model bench now runs its decks
+four at a time, because its twelve mismatch decks at tt had kept CI running on one core for its
+last 470 s. The offset search around the pre-amplified guess now doubles its reach up to 3.84 mV
+before it grows fourfold, which saves two trials where the guess misses by 1 to 2 mV.
