@@ -185,7 +185,14 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
      - ``macro_checker --corner ss``: identical figures with KLU, 1051 s of CPU against 1254 s
        without it. The whole CI took 3095 s (``runs/ci/2026-12-24_ci_run_2``) and then 3654 s
        (``runs/ci/2026-12-24_ci_run_3``), with the checkerboard and inverse runs at ff at 1480
-       to 1559 s, so both the 40 min and the 20 min aims are still missed.
+       to 1559 s, so both the 40 min and the 20 min aims are still missed. With the model's
+       decks run four at a time and a shorter offset search the model no longer ends CI alone,
+       and the whole CI took 4435 s on a day when the same macro runs were 15% slower
+       (``runs/ci/2026-12-25_ci_run_3``). The eleven macro runs need 14,000 to 16,700 s of
+       CPU and the 240 offset samples 11,400 to 13,700 s. All simulations together need
+       27,900 s of CPU on the faster day, so no run order brings them under 58 min on 8
+       cores. Coarser steps, other integration and saved states were tried
+       (``runs/sim/2026-12-25_ci_time_trials``). Still open.
    * - U1
      - With ``iso`` waiting only for ``sa_en`` to pass an NMOS threshold, at ss and -40 C the
        isolation switches opened 557 ps before the cross-coupling switches reached 10 uS, so
