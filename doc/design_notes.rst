@@ -853,3 +853,24 @@ more than 5 ps, moved offsets by more than 0.1 mV or saved little
 four at a time, because its twelve mismatch decks at tt had kept CI running on one core for its
 last 470 s. The offset search around the pre-amplified guess now doubles its reach up to 3.84 mV
 before it grows fourfold, which saves two trials where the guess misses by 1 to 2 mV.
+
+Access left for the drawn slice
+-------------------------------
+With the extracted slice the macro missed access_time at ss after four layouts (best 4.09 ns with
+the former 0.6 ns sequencer delay), and the 1.0 ns delay adds 0.40 ns to that. The read at ss,
+RCNT = 3, on the schematic takes 3.750 ns (model bench, ``runs/ci/2026-12-25_ci_run_3``): 1251 ps
+from the clock to ``wl_req``, 583 ps to ``az`` falling, 259 ps to ``wl_en``, 177 ps to the word
+line, 392 ps to ``rbl_done``, 386 ps to ``sa_en`` and 702 ps to ``q``. The drawn slice takes 1076
+to 1315 ps from ``sa_en`` to ``q``
+(``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4``), so about 0.5 ns must come
+back elsewhere or from the slice. The places it could come from are these.
+
+- The drawn data latch drives 8.4 fF on each of ``set_n`` and ``rst_n`` from 0.3 um NAND2s, and
+  each amplifier output carries 5.4 fF of wiring.
+- The bitline split at ``sa_en`` is 512 mV, against the 52 mV that the RCNT rule needs. At
+  1.5 mV/ps the replica could fire about 0.3 ns earlier, but the amplifier would then start
+  regeneration from a smaller split.
+- ``az`` falls 583 ps after the requests, because the equaliser, the unselected mux and the
+  precharge must be seen off first, and they follow the address and requests of the sequencer.
+- The routed sequencer needs 0.91 ns from its clock pin to ``wl_req``, of which the clock tree
+  takes 0.29 ns, the register 0.30 ns and the xor2 0.21 ns.
