@@ -865,8 +865,9 @@ to 1315 ps from ``sa_en`` to ``q``
 (``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4``), so about 0.5 ns must come
 back elsewhere or from the slice. The places it could come from are these.
 
-- The drawn data latch drives 8.4 fF on each of ``set_n`` and ``rst_n`` from 0.3 um NAND2s, and
-  each amplifier output carries 5.4 fF of wiring.
+- In the fifth cut the data latch's 0.3 um NAND stacks drive inner nets of 3.4 to 4.7 fF, and
+  each amplifier output carries 5.4 to 5.5 fF of wiring. The losing output passes 0.3 vdd only
+  973 to 1075 ps after ``sa_en``.
 - The bitline split at ``sa_en`` is 512 mV, against the 52 mV that the RCNT rule needs. At
   1.5 mV/ps the replica could fire about 0.3 ns earlier, but the amplifier would then start
   regeneration from a smaller split.
