@@ -862,8 +862,9 @@ RCNT = 3, on the schematic takes 3.750 ns (model bench, ``runs/ci/2026-12-25_ci_
 from the clock to ``wl_req``, 583 ps to ``az`` falling, 259 ps to ``wl_en``, 177 ps to the word
 line, 392 ps to ``rbl_done``, 386 ps to ``sa_en`` and 702 ps to ``q``. The drawn slice takes 1076
 to 1315 ps from ``sa_en`` to ``q``
-(``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4``), so about 0.5 ns must come
-back elsewhere or from the slice. The places it could come from are these.
+(``runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4``), which would put access
+near 4.36 ns, so at least 0.37 ns must come back, from the slice or elsewhere. The places it could
+come from are these.
 
 - In the fifth cut the data latch's 0.3 um NAND stacks drive inner nets of 3.4 to 4.7 fF, and
   each amplifier output carries 5.4 to 5.5 fF of wiring. The losing output passes 0.3 vdd only
