@@ -874,5 +874,7 @@ come from are these.
   regeneration from a smaller split.
 - ``az`` falls 583 ps after the requests, because the equaliser, the unselected mux and the
   precharge must be seen off first, and they follow the address and requests of the sequencer.
+  Twice the pull-down on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave
+  back only 35 ps (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``).
 - The routed sequencer needs 0.91 ns from its clock pin to ``wl_req``, of which the clock tree
   takes 0.29 ns, the register 0.30 ns and the xor2 0.21 ns.
