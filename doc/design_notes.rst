@@ -876,7 +876,7 @@ come from are these.
   precharge must be seen off first, and they follow the address and requests of the sequencer.
   Twice the pull-down on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave
   back only 35 ps (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``). In the read at 25 ns the
-  chain has seven stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before ``az`` is
-  seen low, so ``wl_en`` waits for the auto-zero chain alone.
+  chain has seven stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before
+  ``az`` is seen low, so ``wl_en`` waits for the auto-zero chain alone.
 - The routed sequencer needs 0.91 ns from its clock pin to ``wl_req``, of which the clock tree
   takes 0.29 ns, the register 0.30 ns and the xor2 0.21 ns.
