@@ -872,11 +872,11 @@ come from are these.
 - The bitline split at ``sa_en`` is 512 mV, against the 52 mV that the RCNT rule needs. At
   1.5 mV/ps the replica could fire about 0.3 ns earlier, but the amplifier would then start
   regeneration from a smaller split.
-- ``az`` falls 583 ps after the requests, because the equaliser, the unselected mux and the
-  precharge must be seen off first, and they follow the address and requests of the sequencer.
-  Twice the pull-down on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave
-  back only 35 ps (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``). In the read at 25 ns the
-  chain has seven stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before
-  ``az`` is seen low, so ``wl_en`` waits for the auto-zero chain alone.
+- ``az`` falls 583 ps after the requests, because the equaliser and the unselected mux must be seen
+  off first, and they follow the requests and the address from the sequencer. Twice the pull-down
+  on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave back only 35 ps
+  (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``). In the read at 25 ns the chain has seven
+  stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before ``az`` is seen
+  low, so ``wl_en`` waits for the auto-zero chain alone.
 - The routed sequencer needs 0.91 ns from its clock pin to ``wl_req``, of which the clock tree
   takes 0.29 ns, the register 0.30 ns and the xor2 0.21 ns.
