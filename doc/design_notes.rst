@@ -877,7 +877,8 @@ come from are these.
   on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave back only 35 ps
   (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``). In the read at 25 ns the chain has seven
   stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before ``az`` is seen
-  low, so ``wl_en`` waits for the auto-zero chain alone.
+  low, so ``wl_en`` waits for the auto-zero chain alone. Ending auto-zero with its request gave
+  0.24 ns, but only by letting it race the equaliser (see the next note).
 - The routed sequencer needs 0.91 ns from its clock pin to ``wl_req``, of which the clock tree
   takes 0.29 ns, the register 0.30 ns and the xor2 0.21 ns.
 
