@@ -885,15 +885,15 @@ come from are these.
 Auto-zero released with its request
 -----------------------------------
 The phase driver ends auto-zero only once the equaliser and the unselected mux are seen off, so
-that the loop takes up their turn-off charge. A trial that ended auto-zero with its request
-brought access at ss from 3.75 to 3.51 ns and lowered the offset sigma over the same 40 samples
-from 2.52 to 2.26 mV at tt and from 3.69 to 2.67 mV at sf, while single samples moved by up to
-7.5 mV. The likely cause is that ``az`` falls only about 0.3 ns after those edges at ss, while the
-loop is still settling from them. The trial was not kept, because its reviewer showed three faults.
-At ff ``az`` and ``eq_n`` cross half the supply within 0.4 ps of each other, so the order is a
-race. The step lands on the held inputs, 26.5 mV at ff against the plan's 20 mV, and moves the
-outputs down by up to 275 mV. The word line is no longer interlocked behind the equaliser and the
-mux. Eight samples at ff and ss showed no lower sigma. A fixed order (the equaliser and mux off once
-``az`` is seen low, the word line once both are seen off) puts the three stages back in series and
-gives the time back, so the next step is to find how much of the offset gain a fixed order keeps
-(``runs/sim/2026-12-25_az_release_trial``, branch azorder).
+that the loop takes up their turn-off charge. A trial that ended auto-zero with its request brought
+access at ss from 3.75 to 3.51 ns and lowered the offset sigma over the same 40 samples from 2.52
+to 2.26 mV at tt and from 3.69 to 2.67 mV at sf, while single samples moved by up to 7.5 mV. The
+likely cause is that ``az`` falls only about 0.3 ns after those edges at ss, while the loop is
+still settling from them. The trial was not kept, because its reviewer showed three faults. At ff
+``az`` and ``eq_n`` cross half the supply within 0.4 ps of each other, so the order is a race. The
+step lands on the held inputs, 26.5 mV at ff against the plan's 20 mV, and moves the outputs down
+by up to 275 mV. The word line is no longer interlocked behind the equaliser and the mux. Eight
+samples at ff and ss gave 2.84 and 2.22 mV against 2.67 and 2.33 mV, no clear gain. A fixed order
+(the equaliser and mux off once ``az`` is seen low, the word line once both are seen off) puts the
+three stages back in series and gives the time back, so the next step is to find how much of the
+offset gain a fixed order keeps (``runs/sim/2026-12-25_az_release_trial``, branch azorder).
