@@ -895,5 +895,6 @@ step lands on the held inputs, 26.5 mV at ff against the plan's 20 mV, and moves
 by up to 275 mV. The word line is no longer interlocked behind the equaliser and the mux. Eight
 samples at ff and ss gave 2.84 and 2.22 mV against 2.67 and 2.33 mV, no clear gain. A fixed order
 (the equaliser and mux off once ``az`` is seen low, the word line once both are seen off) puts the
-three stages back in series and gives the time back, so the next step is to find how much of the
-offset gain a fixed order keeps (``runs/sim/2026-12-25_az_release_trial``, branch azorder).
+three stages back in series and, by a count of its gates, gives the time back, so the next step is
+to find how much of the offset gain a fixed order keeps (``runs/sim/2026-12-25_az_release_trial``,
+branch azorder).
