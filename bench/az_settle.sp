@@ -103,7 +103,7 @@ xload pre_n eq_n mux0_n mux1_n az azb iso sa_en dlat wr_en wsel0 wsel1 vdd 0 oth
 .ic v(xzero.xc1.xr10.q)={vdd} v(xzero.xc1.xr10.qb)=0 v(xzero.xc1.xr11.q)=0 v(xzero.xc1.xr11.qb)={vdd}
 .ic v(xzero.xc1.xr12.q)={vdd} v(xzero.xc1.xr12.qb)=0 v(xzero.xc1.xr13.q)=0 v(xzero.xc1.xr13.qb)={vdd}
 .ic v(xzero.xc1.xr14.q)={vdd} v(xzero.xc1.xr14.qb)=0 v(xzero.xc1.xr15.q)=0 v(xzero.xc1.xr15.qb)={vdd}
-.ic v(xone.xs.xdl.q_int)=0 v(xone.xs.xdl.qb_int)={vdd} v(xzero.xs.xdl.q_int)={vdd} v(xzero.xs.xdl.qb_int)=0
+.ic v(xone.xs.xdl.set_n)={vdd} v(xone.xs.xdl.rst_n)={vdd} v(xone.xs.xdl.qb_int)={vdd} v(xzero.xs.xdl.set_n)={vdd} v(xzero.xs.xdl.rst_n)={vdd} v(xzero.xs.xdl.qb_int)=0
 .ic v(done)=0
 
 * switch, inverter current and gm at trip, on the real az line

@@ -1,18 +1,35 @@
 .include gates.sp
 
+* Data latch: a clocked differential stage on the amplifier outputs and a set-reset latch.
+* At sa_en the amplifier outputs are already 0.3 V or more apart at a common level near 0.9 V
+* (ss, 125 C), one of them near vdd, so a static gate on each output sees both above its trip
+* and sags on the losing side. The clocked stage compares the two outputs instead of each with a
+* trip point: with dlat low it holds set_n and rst_n high, and when dlat rises the output that
+* is higher pulls its side down first and the cross-coupled pair completes the decision.
 .subckt data_latch sa_out sa_outb dlat q vdd vss mm=1
 
-* Both input gates sit in the same state until dlat rises, whatever q holds, so the
-* kick they give the amplifier outputs at dlat is common mode and carries no memory
-* of the previous read. With dlat low the nmos stacks are off, so the amplifier's
-* outputs at trip draw no current here.
-xset sa_out dlat set_n vdd vss nand2 wn=0.3u wp=0.3u mm={mm} $ small, equal load on both amplifier outputs
-xrst sa_outb dlat rst_n vdd vss nand2 wn=0.3u wp=0.3u mm={mm} $ small, equal load on both amplifier outputs
+* clocked differential stage
+xt tail dlat vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm} $ decides in about 0.2 ns at ss once dlat is up
+xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm} $ input pair, about 1 fF on each amplifier output
+xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm} $ input pair, about 1 fF on each amplifier output
+xn1 set_n rst_n set_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm} $ cross-coupled pull-down
+xn2 rst_n set_n rst_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm} $ cross-coupled pull-down
+xp1 set_n rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm} $ cross-coupled pull-up, holds the high side
+xp2 rst_n set_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm} $ cross-coupled pull-up, holds the high side
+xr1 set_n dlat vdd vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm} $ reset while dlat is low
+xr2 rst_n dlat vdd vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm} $ reset while dlat is low
+xr3 set_mid dlat vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm} $ resets the inner node, no memory of the last read
+xr4 rst_mid dlat vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm} $ resets the inner node, no memory of the last read
 
-* set-reset latch
-xq set_n qb_int q_int vdd vss nand2 wn=0.4u wp=0.4u mm={mm} $ drives the other nand and the output inverter
-xqb rst_n q_int qb_int vdd vss nand2 wn=0.4u wp=0.4u mm={mm} $ drives the other nand and the output inverter
-
-* output driver
-xdrv qb_int q vdd vss inv wn=0.5u wp=1.0u mm={mm} $ 10 fF of wire and a flip-flop pin
+* set-reset latch; q is the set side itself, so a read of 1 reaches q one gate after set_n
+xq set_n qb_int q vdd vss data_latch_nand wna=1.2u wnb=1.2u wpa=1.0u wpb=0.6u mm={mm} $ 10 fF of wire and a flip-flop pin
+xqb rst_n q qb_int vdd vss data_latch_nand wna=0.8u wnb=0.8u wpa=0.6u wpb=0.4u mm={mm} $ drives the q nand only
 .ends data_latch
+
+* nand2 with its own widths for each input; a is the input next to the output
+.subckt data_latch_nand a b y vdd vss wna=0.8u wnb=0.8u wpa=0.6u wpb=0.6u mm=1
+xna y a n1 vss sg13_lv_nmos w={wna} l=0.13u mm_ok={mm}
+xnb n1 b vss vss sg13_lv_nmos w={wnb} l=0.13u mm_ok={mm}
+xpa y a vdd vdd sg13_lv_pmos w={wpa} l=0.13u mm_ok={mm}
+xpb y b vdd vdd sg13_lv_pmos w={wpb} l=0.13u mm_ok={mm}
+.ends data_latch_nand

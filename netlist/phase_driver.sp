@@ -159,8 +159,10 @@ xsap sa_en sa_arm_n vb_sa vb_sa sg13_lv_pmos w=4u l=0.13u $ sa_en leads the fall
 xsan sa_en sa_arm_n vss vss sg13_lv_nmos w=1.5u l=0.13u $ falls after dlat, holds low in the low phase
 xbsa sa_arm_n sa_en vb_sa vdd vss phase_bootstrap cw=2.8u cl=2.8u wpre=4u
 
-* data latch, opened by a read once sa_en is seen high
-xdlg rd_req sa_en dlat_n vdd vss nand2 wn=0.6u wp=0.5u
+* data latch, opened by a read with the latch command, so it rises with sa_en: the amplifier
+* outputs are far enough apart by then for the latch's clocked stage, which does not wait for
+* the pair to regenerate
+xdlg rd_req iso_cmd dlat_n vdd vss nand2 wn=0.6u wp=0.5u
 xdld dlat_n dlat vdd vss inv wn=1u wp=2u $ 17 fF of latch gates and wire
 
 * write

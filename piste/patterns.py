@@ -84,7 +84,9 @@ def initial_conditions(pattern):
                      f"v({CELL_NODE.format(column=column, row=row, node=low)})=0")
     lines.append(".ic v(xdut.done)=0 v(xdut.xphase.vb_az)={vdd} v(xdut.xphase.vb_iso)={vdd} v(xdut.xphase.vb_sa)={vdd}")
     for bit in range(BITS):
-        lines.append(f".ic v({LATCH_NODE.format(bit=bit, node='qb_int')})={{vdd}} v({LATCH_NODE.format(bit=bit, node='q_int')})=0")
+        # q starts low: the set-reset latch holds qb_int high, with its clocked stage reset
+        lines.append(" ".join([".ic"] + [f"v({LATCH_NODE.format(bit=bit, node=node)})={{vdd}}"
+                                         for node in ("set_n", "rst_n", "qb_int")]))
     return lines
 
 

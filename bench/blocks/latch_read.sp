@@ -27,7 +27,7 @@ xc1 bl1 blb1 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddc 0 column
 .ic v(xc1.xr12.q)={vdd} v(xc1.xr12.qb)=0 v(xc1.xr13.q)=0 v(xc1.xr13.qb)={vdd}
 .ic v(xc1.xr14.q)={vdd} v(xc1.xr14.qb)=0 v(xc1.xr15.q)=0 v(xc1.xr15.qb)={vdd}
 
-.ic v(xs.xdl.q_int)=0 v(xs.xdl.qb_int)={vdd}
+.ic v(xs.xdl.set_n)={vdd} v(xs.xdl.rst_n)={vdd} v(xs.xdl.qb_int)={vdd}
 
 * word lines, rest of the 25 fF line as wire
 vwl0 wl0_src 0 pulse(0 {vdd} 16.05n 60p 60p 0.44n 20n)

@@ -83,14 +83,14 @@ xwq6 q6 0 cparasitic c=10f
 xwq7 q7 0 cparasitic c=10f
 
 * data latches start at 0
-.ic v(xs0.xdl.q_int)=0 v(xs0.xdl.qb_int)={vdd}
-.ic v(xs1.xdl.q_int)=0 v(xs1.xdl.qb_int)={vdd}
-.ic v(xs2.xdl.q_int)=0 v(xs2.xdl.qb_int)={vdd}
-.ic v(xs3.xdl.q_int)=0 v(xs3.xdl.qb_int)={vdd}
-.ic v(xs4.xdl.q_int)=0 v(xs4.xdl.qb_int)={vdd}
-.ic v(xs5.xdl.q_int)=0 v(xs5.xdl.qb_int)={vdd}
-.ic v(xs6.xdl.q_int)=0 v(xs6.xdl.qb_int)={vdd}
-.ic v(xs7.xdl.q_int)=0 v(xs7.xdl.qb_int)={vdd}
+.ic v(xs0.xdl.set_n)={vdd} v(xs0.xdl.rst_n)={vdd} v(xs0.xdl.qb_int)={vdd}
+.ic v(xs1.xdl.set_n)={vdd} v(xs1.xdl.rst_n)={vdd} v(xs1.xdl.qb_int)={vdd}
+.ic v(xs2.xdl.set_n)={vdd} v(xs2.xdl.rst_n)={vdd} v(xs2.xdl.qb_int)={vdd}
+.ic v(xs3.xdl.set_n)={vdd} v(xs3.xdl.rst_n)={vdd} v(xs3.xdl.qb_int)={vdd}
+.ic v(xs4.xdl.set_n)={vdd} v(xs4.xdl.rst_n)={vdd} v(xs4.xdl.qb_int)={vdd}
+.ic v(xs5.xdl.set_n)={vdd} v(xs5.xdl.rst_n)={vdd} v(xs5.xdl.qb_int)={vdd}
+.ic v(xs6.xdl.set_n)={vdd} v(xs6.xdl.rst_n)={vdd} v(xs6.xdl.qb_int)={vdd}
+.ic v(xs7.xdl.set_n)={vdd} v(xs7.xdl.rst_n)={vdd} v(xs7.xdl.qb_int)={vdd}
 
 * replica columns, one for each count, each behind its own replica word-line stage
 vrc0_0 rc0_src0 0 0
