@@ -1,7 +1,30 @@
 * sense slice as drawn, for LVS: the blocks of netlist/ without their estimated wire loads
 .include ../netlist/precharge_mux.sp
 .include ../netlist/write_driver.sp
-.include ../netlist/data_latch.sp
+.include ../netlist/gates.sp
+
+.subckt data_latch sa_out sa_outb dlat q vdd vss mm=1
+xt tail dlat vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm}
+xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm}
+xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm}
+xn1 set_n rst_n set_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm}
+xn2 rst_n set_n rst_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm}
+xp1 set_n rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm}
+xp2 rst_n set_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm}
+xr1 set_n dlat vdd vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm}
+xr2 rst_n dlat vdd vdd sg13_lv_pmos w=0.4u l=0.13u mm_ok={mm}
+xr3 set_mid dlat vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm}
+xr4 rst_mid dlat vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm}
+xq set_n qb_int q vdd vss data_latch_nand wna=1.2u wnb=1.2u wpa=1.0u wpb=0.6u mm={mm}
+xqb rst_n q qb_int vdd vss data_latch_nand wna=0.8u wnb=0.8u wpa=0.6u wpb=0.4u mm={mm}
+.ends data_latch
+
+.subckt data_latch_nand a b y vdd vss wna=0.8u wnb=0.8u wpa=0.6u wpb=0.6u mm=1
+xna y a n1 vss sg13_lv_nmos w={wna} l=0.13u mm_ok={mm}
+xnb n1 b vss vss sg13_lv_nmos w={wnb} l=0.13u mm_ok={mm}
+xpa y a vdd vdd sg13_lv_pmos w={wpa} l=0.13u mm_ok={mm}
+xpb y b vdd vdd sg13_lv_pmos w={wpb} l=0.13u mm_ok={mm}
+.ends data_latch_nand
 
 .subckt sense_inv in out vdd vss mm=1
 xn out in vss vss sg13_lv_nmos w=0.8u l=0.26u mm_ok={mm}

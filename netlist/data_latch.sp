@@ -24,6 +24,14 @@ xr4 rst_mid dlat vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm} $ resets the inn
 * set-reset latch; q is the set side itself, so a read of 1 reaches q one gate after set_n
 xq set_n qb_int q vdd vss data_latch_nand wna=1.2u wnb=1.2u wpa=1.0u wpb=0.6u mm={mm} $ 10 fF of wire and a flip-flop pin
 xqb rst_n q qb_int vdd vss data_latch_nand wna=0.8u wnb=0.8u wpa=0.6u wpb=0.4u mm={mm} $ drives the q nand only
+
+* wire loads
+xwset set_n vss cparasitic c=2f
+xwrst rst_n vss cparasitic c=2f
+xwsm set_mid vss cparasitic c=1f
+xwrm rst_mid vss cparasitic c=1f
+xwtail tail vss cparasitic c=1f
+xwqb qb_int vss cparasitic c=2f
 .ends data_latch
 
 * nand2 with its own widths for each input; a is the input next to the output
