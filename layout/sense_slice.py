@@ -20,13 +20,15 @@ LAYER = {
 PIN = {"metal3": (30, 2), "metal4": (50, 2)}
 TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
 
-# series nodes joined on metal1 within their row, without a track
-LOCAL = {"q_mid"}
+# nodes joined on metal1 without a track, within a row or across the boundary of two rows
+LOCAL = {"tail", "q_stack", "qb_stack"}
 
 # devices, top row first
 # a row is a tie ("ptap", "ntap"), a region break ("nwell" or "pwell"), or a list of devices:
 # (instance, kind, w, l, bottom net, gate net, top net, active x, gate pad side[, "drop"])
 # "drop" moves the bottom contact one stub pitch down, clear of the stubs of its own row
+# "link" joins the gate on metal1 to the pad of the same net straight above or below, so that
+# the cross-coupled gates of a pair of rows cross the slice in different rows
 # the two devices of a pair are mirror images about the centre of the slice
 ROWS = [
     "pwell",
@@ -91,29 +93,37 @@ ROWS = [
      ("dummy", "p", 0.4, 0.26, "vdd", "vdd", "vdd", 5.3, "r")],
     "ntap",
     # data latch
-    [("xdl.xrst.xpb", "p", 0.3, 0.13, "rst_n", "dlat", "vdd", 0.7, "l"),
-     ("xdl.xrst.xpa", "p", 0.3, 0.13, "rst_n", "sa_outb", "vdd", 2.05, "r"),
-     ("xdl.xset.xpa", "p", 0.3, 0.13, "set_n", "sa_out", "vdd", 4.05, "l"),
-     ("xdl.xset.xpb", "p", 0.3, 0.13, "set_n", "dlat", "vdd", 5.4, "r")],
-    # q_int lies left of qb_int, so the inner gates reach their tracks without crossing and
-    # the drains of the two halves leave from opposite ends of the row
-    [("xdl.xqb.xpa", "p", 0.4, 0.13, "qb_int", "rst_n", "vdd", 0.7, "l"),
-     ("xdl.xqb.xpb", "p", 0.4, 0.13, "qb_int", "q_int", "vdd", 1.9, "r"),
-     ("xdl.xq.xpb", "p", 0.4, 0.13, "vdd", "qb_int", "q_int", 4.1, "l"),
-     ("xdl.xq.xpa", "p", 0.4, 0.13, "vdd", "set_n", "q_int", 5.3, "r")],
+    [("dummy", "p", 0.4, 0.13, "vdd", "vdd", "vdd", 0.7, "l"),
+     ("xdl.xr4", "p", 0.3, 0.13, "rst_mid", "dlat", "vdd", 2.05, "l"),
+     ("xdl.xr3", "p", 0.3, 0.13, "set_mid", "dlat", "vdd", 4.05, "r"),
+     ("dummy", "p", 0.4, 0.13, "vdd", "vdd", "vdd", 5.3, "r")],
+    [("xdl.xr2", "p", 0.4, 0.13, "rst_n", "dlat", "vdd", 0.7, "l"),
+     ("xdl.xp2", "p", 0.6, 0.13, "rst_n", "set_n", "vdd", 2.05, "l"),
+     ("xdl.xp1", "p", 0.6, 0.13, "set_n", "rst_n", "vdd", 3.75, "r", "link"),
+     ("xdl.xr1", "p", 0.4, 0.13, "set_n", "dlat", "vdd", 5.3, "r")],
     "pwell",
-    [("xdl.xrst.xnb", "n", 0.3, 0.13, "rst_mid", "dlat", "vss", 0.7, "l"),
-     ("xdl.xrst.xna", "n", 0.3, 0.13, "rst_mid", "sa_outb", "rst_n", 2.05, "r"),
-     ("xdl.xset.xna", "n", 0.3, 0.13, "set_mid", "sa_out", "set_n", 4.05, "l"),
-     ("xdl.xset.xnb", "n", 0.3, 0.13, "set_mid", "dlat", "vss", 5.4, "r")],
-    [("xdl.xqb.xna", "n", 0.4, 0.13, "qb_int", "rst_n", "qb_mid", 0.7, "l"),
-     ("xdl.xqb.xnb", "n", 0.4, 0.13, "vss", "q_int", "qb_mid", 1.9, "r", "drop"),
-     ("xdl.xq.xnb", "n", 0.4, 0.13, "vss", "qb_int", "q_mid", 4.1, "l", "drop"),
-     ("xdl.xq.xna", "n", 0.4, 0.13, "q_mid", "set_n", "q_int", 5.3, "r")],
-    [("xdl.xdrv.xn", "n", 0.5, 0.13, "q", "qb_int", "vss", 5.5, "l")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xdl.xn2", "n", 0.8, 0.13, "rst_mid", "set_n", "rst_n", 2.05, "l", "link"),
+     ("xdl.xn1", "n", 0.8, 0.13, "set_mid", "rst_n", "set_n", 3.55, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("dummy", "n", 0.3, 0.13, "vss", "vss", "vss", 0.68, "l"),
+     ("xdl.xi2", "n", 1.0, 0.13, "tail", "sa_outb", "rst_mid", 1.93, "l"),
+     ("xdl.xi1", "n", 1.0, 0.13, "tail", "sa_out", "set_mid", 3.47, "r"),
+     ("dummy", "n", 0.3, 0.13, "vss", "vss", "vss", 5.42, "r")],
+    [("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 0.7, "l"),
+     ("xdl.xt.a", "n", 0.75, 0.13, "vss", "dlat", "tail", 2.05, "l"),
+     ("xdl.xt.b", "n", 0.75, 0.13, "vss", "dlat", "tail", 3.6, "r"),
+     ("dummy", "n", 0.4, 0.13, "vss", "vss", "vss", 5.3, "r")],
+    [("xdl.xq.xnb", "n", 1.2, 0.13, "vss", "qb_int", "q_stack", 0.7, "l"),
+     ("xdl.xq.xna", "n", 1.2, 0.13, "q", "set_n", "q_stack", 4.5, "r")],
+    [("xdl.xqb.xna", "n", 0.8, 0.13, "qb_int", "rst_n", "qb_stack", 0.7, "l"),
+     ("xdl.xqb.xnb", "n", 0.8, 0.13, "vss", "q", "qb_stack", 4.9, "r")],
     "ptap",
     "nwell",
-    [("xdl.xdrv.xp", "p", 1.0, 0.13, "vdd", "qb_int", "q", 3.9, "l")],
+    [("xdl.xqb.xpa", "p", 0.6, 0.13, "qb_int", "rst_n", "vdd", 0.7, "l"),
+     ("xdl.xq.xpa", "p", 1.0, 0.13, "q", "set_n", "vdd", 4.7, "r")],
+    [("xdl.xq.xpb", "p", 0.6, 0.13, "vdd", "qb_int", "q", 0.7, "l"),
+     ("xdl.xqb.xpb", "p", 0.4, 0.13, "qb_int", "q", "vdd", 5.3, "r")],
     "ntap",
 ]
 
@@ -124,8 +134,8 @@ TRACKS = {
     "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
     "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [5, 8], "sa_outb": [5],
     "az": [6, 7], "sa_out": [8], "in2": [10], "top2": [11],
-    "dlat": [2, 11], "rst_n": [3], "rst_mid": [4], "qb_mid": [5], "q_int": [6], "qb_int": [7],
-    "q_mid": [8], "set_mid": [9], "set_n": [10], "q": [11],
+    "dlat": [2, 11], "rst_n": [3], "rst_mid": [4], "qb_int": [5], "q": [7], "set_mid": [9],
+    "set_n": [10],
 }
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
@@ -168,6 +178,8 @@ class Slice:
         self.reserved = []
         self.psd = []
         self.local = {}
+        self.pads = []
+        self.links = []
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
@@ -219,8 +231,12 @@ class Slice:
         self.square("poly", x_pad, y_gate, 0.30)
         self.square("cont", x_pad, y_gate, 0.16)
         self.box("metal1", x_pad - 0.145, y_gate - 0.16, x_pad + 0.145, y_gate + 0.16)
-        self.square("via1", x_pad, y_gate, 0.19)
-        self.stub(x_pad, y_gate, gate)
+        if "link" in options:
+            self.links.append((gate, x_pad, y_gate))
+        else:
+            self.square("via1", x_pad, y_gate, 0.19)
+            self.stub(x_pad, y_gate, gate)
+            self.pads.append((gate, x_pad, y_gate))
 
         # a dummy ties source, drain and gate together on metal1
         if name == "dummy":
@@ -232,7 +248,9 @@ class Slice:
         low, high = x0 + 0.145, x0 + w - 0.145
         y_bottom = y0 - 0.3 - (0.55 if "drop" in options else 0.0)
         for net, y_via, y_bar in ((bottom, y_bottom, y0 + 0.23), (top, y0 + length + 0.3, y0 + length - 0.23)):
-            target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
+            target = x0 + w / 2
+            if net in TRACKS:
+                target = TRACK[min(TRACKS[net], key=lambda k: abs(TRACK[k] - (x0 + w / 2)))]
             x = x0 + w / 2 if high < low else min(max(target, low), high)
             self.box("metal1", x - 0.145, y_via - 0.145 * (1 if y_via < y_bar else -1), x + 0.145, y_bar)
             if net in LOCAL:
@@ -242,12 +260,22 @@ class Slice:
             self.stub(x, y_via, net)
 
     def join(self):
-        for net, ((x1, y1), (x2, y2)) in self.local.items():
-            middle = (x1 + x2) / 2
-            self.box("metal1", x1, y1 - 0.145, middle + 0.1, y1 + 0.145)
-            self.box("metal1", middle - 0.1, min(y1, y2) - 0.145, middle + 0.1, max(y1, y2) + 0.145)
-            self.box("metal1", middle - 0.1, y2 - 0.145, x2, y2 + 0.145)
+        # local nodes: a bar halfway between their contact levels
+        for net, points in self.local.items():
+            ys = sorted({y for _, y in points})
+            y_bar = (ys[0] + ys[-1]) / 2
+            xs = [x for x, _ in points]
+            self.box("metal1", min(xs) - 0.145, y_bar - 0.145, max(xs) + 0.145, y_bar + 0.145)
+            for x, y in points:
+                self.box("metal1", x - 0.145, min(y, y_bar), x + 0.145, max(y, y_bar))
         self.local = {}
+
+        # linked gates
+        for net, x, y in self.links:
+            y_other = min((other_y for other, other_x, other_y in self.pads
+                           if other == net and abs(other_x - x) < 0.01), key=lambda other_y: abs(other_y - y))
+            self.box("metal1", x - 0.145, min(y, y_other), x + 0.145, max(y, y_other))
+        self.links = []
 
     def tie(self, y, kind):
         net = "vss" if kind == "ptap" else "vdd"
@@ -311,7 +339,6 @@ class Slice:
                     # the capacitor pair is centred on the isolation switches' top-plate side
                     if device[0] == "xsa.xiso1.xs":
                         self.middle = y0 + channel(device[2], device[3])[1] + 0.3
-                self.join()
                 if self.psd:
                     self.box("psd", min(b[0] for b in self.psd), self.psd[0][1],
                              max(b[2] for b in self.psd), self.psd[0][3])
@@ -320,6 +347,7 @@ class Slice:
                                {d[5] for d in entry}))
             y = bottom
         self.spans = spans
+        self.join()
 
         # wells
         for region, (low, high) in spans.items():
