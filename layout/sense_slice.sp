@@ -5,8 +5,8 @@
 
 .subckt data_latch sa_out sa_outb dlat q vdd vss mm=1
 xt tail dlat vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm}
-xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm}
-xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm}
+xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm}
+xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm}
 xn1 set_n rst_n set_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm}
 xn2 rst_n set_n rst_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm}
 xp1 set_n rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm}

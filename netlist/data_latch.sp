@@ -10,8 +10,8 @@
 
 * clocked differential stage
 xt tail dlat vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm} $ decides in about 0.2 ns at ss once dlat is up
-xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm} $ input pair, about 1 fF on each amplifier output
-xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.13u mm_ok={mm} $ input pair, about 1 fF on each amplifier output
+xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm} $ twice minimum L, its offset reaches the bitline divided by the pre-gain
+xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm} $ twice minimum L, its offset reaches the bitline divided by the pre-gain
 xn1 set_n rst_n set_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm} $ cross-coupled pull-down
 xn2 rst_n set_n rst_mid vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm} $ cross-coupled pull-down
 xp1 set_n rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm} $ cross-coupled pull-up, holds the high side

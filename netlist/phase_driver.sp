@@ -162,8 +162,8 @@ xbsa sa_arm_n sa_en vb_sa vdd vss phase_bootstrap cw=2.8u cl=2.8u wpre=4u
 * data latch, opened by a read with the latch command, so it rises with sa_en: the amplifier
 * outputs are far enough apart by then for the latch's clocked stage, which does not wait for
 * the pair to regenerate
-xdlg rd_req iso_cmd dlat_n vdd vss nand2 wn=0.6u wp=0.5u
-xdld dlat_n dlat vdd vss inv wn=1u wp=2u $ 17 fF of latch gates and wire
+xdlg rd_req iso_cmd dlat_n vdd vss nand2 wn=1.2u wp=1u
+xdld dlat_n dlat vdd vss inv wn=2u wp=4u $ 8 clocked stages and the drawn wire, about 45 fF, rises with sa_en
 
 * write
 xwrg wr_req done_b wr_n vdd vss nand2 wn=0.6u wp=0.6u
