@@ -159,11 +159,11 @@ xsap sa_en sa_arm_n vb_sa vb_sa sg13_lv_pmos w=4u l=0.13u $ sa_en leads the fall
 xsan sa_en sa_arm_n vss vss sg13_lv_nmos w=1.5u l=0.13u $ falls after dlat, holds low in the low phase
 xbsa sa_arm_n sa_en vb_sa vdd vss phase_bootstrap cw=2.8u cl=2.8u wpre=4u
 
-* data latch, opened by a read with the latch command, so it rises with sa_en: the amplifier
-* outputs are far enough apart by then for the latch's clocked stage, which does not wait for
-* the pair to regenerate
-xdlg rd_req iso_cmd dlat_n vdd vss nand2 wn=1.2u wp=1u
-xdld dlat_n dlat vdd vss inv wn=2u wp=4u $ 8 clocked stages and the drawn wire, about 45 fF, rises with sa_en
+* data latch, opened by a read with the latch command
+* dlat rises with sa_en instead of after it. The amplifier outputs are 0.3 V or more apart by
+* then, which the latch's clocked stage resolves without waiting for the pair to regenerate.
+xdlg rd_req iso_cmd dlat_n vdd vss nand2 wn=0.6u wp=0.5u $ iso_cmd also arms sa_en, so its load is kept
+xdld dlat_n dlat vdd vss inv wn=2u wp=4u $ eight clocked stages and wire, about 35 fF, in step with sa_en
 
 * write
 xwrg wr_req done_b wr_n vdd vss nand2 wn=0.6u wp=0.6u
