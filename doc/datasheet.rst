@@ -40,9 +40,12 @@ Read cycle
 A read starts at the rising clock edge. The sequencer registers the address and raises its
 requests 1.0 ns later. The phase driver turns off the equaliser and the unselected mux device,
 ends auto-zero, and raises the word line and the replica word line together. Once the replica
-bitline has fallen past its detector, ISO opens, SA_EN cross-couples the pair and DLAT passes the
-decision to Q. Precharge returns after ISO has fallen. At the falling clock edge DLAT closes Q,
-the amplifier is released and auto-zero runs through the clock-low half. A write follows the
+bitline has fallen past its detector, SA_EN cross-couples the pair and ISO opens. DLAT rises
+with SA_EN and opens the data latch, a clocked stage that compares the two amplifier outputs and
+sets Q through a set-reset latch. Once the stage has decided, Q no longer follows the pair.
+Precharge returns after ISO has fallen. At the falling clock edge DLAT falls and resets the
+clocked stage while the set-reset latch holds Q, the amplifier is released and auto-zero runs
+through the clock-low half. A write follows the
 same order with the write driver on the selected column. After reset the first access may
 follow the first falling clock edge.
 
@@ -153,13 +156,13 @@ upper bound.
 Layout
 ------
 
-The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 68.9 um tall, with
-the inverter pair mirrored about the slice's centre line and the two MIM capacitors stacked over
-it. Its extraction reads both values from both columns at every corner (slice_read of the
+The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 74.9 um tall, with
+the inverter pair and the data latch's clocked stage mirrored about the slice's centre line and
+the two MIM capacitors stacked over the pair. Its extraction reads both values from both columns at every corner (slice_read of the
 drawn-slice configuration, runs/ci/2026-12-25_ci_run, extracted). The macro with the extracted
-slice in place took 4.09 ns at ss with the 0.6 ns sequencer delay
-(runs/sim/2026-12-24_macro_checker_ss_extracted_slice_attempt4, extracted), so the macro's figures
-above are those of the schematic slice.
+slice in place reads at ss in 3.83 ns (replica_timing, runs/sim/2026-12-25_data_latch_trials,
+extracted), but takes 4.80 pJ a read at tt against the specification's 4.0 pJ, so the macro's
+figures above are those of the schematic slice.
 
 .. figure:: figures/sense_slice_layout.png
 

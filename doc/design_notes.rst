@@ -898,3 +898,44 @@ samples at ff and ss gave 2.84 and 2.22 mV against 2.67 and 2.33 mV, no clear ga
 three stages back in series and, by a count of its gates, gives the time back, so the next step is
 to find how much of the offset gain a fixed order keeps (``runs/sim/2026-12-25_az_release_trial``,
 branch azorder).
+
+Static data latch held back by the amplifier
+--------------------------------------------
+With the drawn slice's extraction in the macro the read at ss took 4.48 ns, 1.31 ns of it from
+``sa_en`` to ``q`` against 0.70 ns on the schematic (``replica_timing``, RCNT = 3). At ``sa_en``
+the amplifier outputs stood at 1.07 and 0.74 V. Only one bitline falls in a read, so one input
+had moved 0.19 V below its trip point while the other had drifted 30 mV down with the common mode,
+and both outputs sat above the trip point of the latch's input nands. Cross-coupling then first
+lifted the low input towards the higher output, the outputs stayed 0.3 to 0.4 V apart for
+0.9 ns, and the nand on the losing side sagged when ``dlat`` rose. A read of 1 also passed three
+gates after its nand (``q_int``, ``qb_int``, the output inverter).
+
+Edits of the extracted deck showed where the time goes. Wider latch devices gave 0.25 ns, wider
+cross-coupling switches 0.06 ns, half the amplifier's wiring 0.04 ns and sixteen replica cells
+0.09 ns, while an earlier ``iso``, a larger ``sa_en`` bootstrap and wider inverters gave nothing.
+Opening the static latch earlier made it slower, because both nands then sagged.
+
+The data latch now compares the two outputs instead of each with a trip point. A clocked
+differential stage, reset while ``dlat`` is low, drives ``set_n`` and ``rst_n`` of a nand
+set-reset latch, and ``q`` is the set side's nand itself, so a read of 1 reaches ``q`` one gate
+after ``set_n``. ``dlat`` rises with the latch command (``iso_cmd``) instead of after ``sa_en``
+is seen high, and its driver is twice as wide, so it rises in step with ``sa_en``. The input
+pair is 1.0/0.26 um. The stage's own mismatch reaches the read divided by about 80 to 200 (on
+the first cut of the stage, a 30 mV source in series with one input moved the offset by 0.1 to
+0.7 mV at tt, ss, ff and sf), because near the threshold the outputs barely move until the pair
+regenerates. Its loading of the outputs
+between ``sa_en`` and ``iso`` lowers the pre-gain that the offset bench prints (4.13 against
+4.90 at tt), so that figure no longer compares with the earlier entries. The conventional slice
+keeps the static latch (``nand_latch``), which follows the latch until it has resolved. Behind
+the clocked stage the conventional latch's sigma fell from 11.0 to 5.0 mV over the model's six
+seeds, because the decision was taken before its cross-coupled pair added its mismatch.
+
+On the schematic the read at ss takes 3.52 ns (504 ps from ``sa_en`` to ``q``). On the
+extraction of the redrawn slice it takes 3.83 ns, against 4.48 ns with the former latch, but the
+read energy at tt is 4.80 pJ there, against the specification's 4.0 pJ, so the macro rows still
+run on the schematic slice. The sf offset over eight samples moved from 4.26 to 4.65 mV. The
+runs are in ``runs/sim/2026-12-25_data_latch_trials``.
+
+The first cut of the clocked stage had no wiring on its inner nodes, and one trial of the
+offset bench stopped with "timestep too small" as ``dlat`` rose. Estimated wire loads of 1 to
+2 fF on those nodes, which the drawn slice exceeds, cured it.

@@ -5,7 +5,8 @@ The plan was reviewed twice before and during the first cut. The table keeps eac
 that held, its severity, the fix taken, and the run that covers it with its result so far. R1 to
 R10 come from the first review, S1 and S2 from the second, T1 to T5 from a review of the first
 cut's results, U1 onwards from the review of the changed phase order (``iso`` falling after
-``sa_en``), and V1 onwards from the review of the model, the sequencer's testbenches and its flow. Every result below comes from the schematic, since the macro rows still simulate the
+``sa_en``), V1 onwards from the review of the model, the sequencer's testbenches and its flow,
+and W1 onwards from the review of the clocked data latch and the earlier ``dlat``. Every result below comes from the schematic, since the macro rows still simulate the
 schematic slice, and names its ``signoff sim`` run, all on the design of 2026-12-24 unless
 stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and ``runs/ci``.
 "Not run" means exactly that.
@@ -295,3 +296,69 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
        predecoder, and the routed ``a_q`` leave their registers directly, 0.66 ns after the edge
        against 0.83 to 0.91 ns for the requests.
      - ``runs/flow/2026-12-25_sequencer_flow`` (paths at 0.6 ns).
+   * - W1
+     - The first commit of the clocked data latch changed ``netlist/data_latch.sp`` but not the
+       drawn slice, so LVS of the slice and of the array failed (25 against 26 pMOS).
+     - fails CI
+     - The latch is redrawn in ``layout/sense_slice.py`` (sixth cut, 74.9 um tall).
+     - ``signoff run signoff/sense_slice.toml``: SIGNOFF PASS with LVS, DRC, slice_read at five
+       corners and its fault.
+   * - W2
+     - The clocked stage and the heavier ``dlat`` line draw more from VDDA, 3.75 to 3.88 pJ per
+       read at tt integrated over ``replica_timing``, which halves the margin to 4.0 pJ.
+     - uses the read_energy margin
+     - No fix on the schematic. On the extracted slice the read takes 4.80 pJ at tt, which is
+       why the macro rows stay on the schematic slice (see signoff/pending).
+     - ``macro_checker --corner tt`` in the whole CI; extracted, 4.80 pJ
+       (``runs/sim/2026-12-25_data_latch_trials``).
+   * - W3
+     - The slower ``dlat`` edge (220 to 343 ps at ss) delays the falling-edge sequence, so
+       ``az`` rises 41 to 88 ps later and the auto-zero window shrinks by as much.
+     - risks az_settling
+     - The ``dlat`` driver is twice as wide.
+     - ``az_settle --corner ss --at temp=-40`` in the whole CI.
+   * - W4
+     - The decision is taken from the pre-amplified outputs before the pair regenerates, so the
+       clocked stage's own mismatch could add to the offset.
+     - could block offset_sigma
+     - None needed. A 30 mV source in series with one input of the stage moved the offset by 0.1
+       to 0.7 mV (1/216 at tt, 1/121 at ss, 1/83 at ff, about 0 at sf), because near the
+       threshold the outputs barely move until the pair regenerates.
+     - ``offset --samples 0`` with the source, review runs on the first cut of the stage.
+       ``offset --samples 8 --corner sf``: 4.65 mV against 4.26 mV before.
+   * - W5
+     - Kickback and loading of the clocked stage between ``sa_en`` and ``iso`` move single
+       samples by about 0.5 mV and lower the pre-gain the offset bench prints (4.13 against 4.90
+       at tt).
+     - clarity
+     - The design notes say that the printed pre-gain no longer compares with earlier entries.
+     - ``offset --samples 8`` at tt and sf, same samples before and after.
+   * - W6
+     - The conventional slice used the same data latch, so the comparison took the clocked
+       stage's decision for the latch's. Opened with ``sa_en``, it halved the latch's sigma over
+       the model's six seeds (11.0 to 5.0 mV) and the saving fell to 14%.
+     - blocks saen_saving and the ratio goal
+     - The conventional slice keeps the static nand latch (``nand_latch``), which follows the
+       latch until it has resolved.
+     - ``model --corner tt``: latch sigma 10.8 mV, saving 25.4%; ``latch_offset --samples 8``:
+       10.1 mV.
+   * - W7
+     - ``dlat`` no longer waits for ``sa_en`` seen at the far end, so the two edges race (20 to
+       45 ps apart at half supply on the first cut), against the plan's interlock on every step.
+     - a deliberate exception
+     - Kept as an exception. The clocked stage needs no regenerated pair, and with ``dlat`` 112 ps
+       ahead of ``sa_en`` at ss the stage's share of the offset only rose to 1/46. The datasheet
+       says that Q no longer follows the pair while DLAT is high.
+     - Review run with 40 fF added to ``sa_en`` at ss.
+   * - W8
+     - Writes, idle cycles and the hold of Q with the new latch.
+     - check
+     - ``dlat`` needs ``rd_req``, which is never high with ``wr_req`` or ``lat_req``.
+     - ``macro_checker --corner ff``: no bit error, no Q hold error. The other corners in the
+       whole CI.
+   * - W9
+     - Q is now the set-reset latch's own node, so its 10 fF load and the flip-flop pin couple
+       straight into the storage node.
+     - low
+     - No fix. The nand driving Q is the widest device of the latch.
+     - Not run separately.

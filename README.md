@@ -8,8 +8,9 @@ IHP SG13G2 for an automotive microcontroller. Every transistor is an sg13_lv dev
 Each of the eight sense slices senses with an auto-zeroed, pre-amplifying inverter pair behind
 two cap_cmim coupling capacitors. While the clock is low both inverters are shorted to their trip
 points, so the capacitors store each inverter's offset against the released bitlines. During the
-read the pair amplifies the bitline droop, and at SA_EN it is cross-coupled and latches. SA_EN is
-timed by a replica bitline, and a synthesisable SystemVerilog sequencer, simulated in ngspice
+read the pair amplifies the bitline droop, and at SA_EN it is cross-coupled and latches, while a
+clocked data latch opened with SA_EN compares its two outputs and sets Q. SA_EN is timed by a
+replica bitline, and a synthesisable SystemVerilog sequencer, simulated in ngspice
 through d_cosim, produces the phases from the clock and the replica.
 
 ```
@@ -36,7 +37,7 @@ with the command that made it. Rows not met, and every part not built yet, are l
 `signoff/pending`.
 
 | Row | Limit | Worst measured | Corner | Source | Run |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
 | Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_3 |
 | Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_3 |
@@ -66,7 +67,11 @@ with the command that made it. Rows not met, and every part not built yet, are l
 | Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/ci/2026-12-25_ci_run_3 |
 
 The sense amplifier (`sense_amp`) and the conventional latch it is compared with (`latch_sa`)
-both have a total MOS gate area of 1.61 um2 (1.612 and 1.616 um2, the sum of W x L).
+both have a total MOS gate area of 1.61 um2 (1.612 and 1.616 um2, the sum of W x L). The
+conventional slice keeps a static nand data latch (`nand_latch`), which follows the latch until it
+has resolved, so its offset is the latch's own. Behind the clocked data latch of the auto-zeroed
+slice, opened with SA_EN, the decision would be taken before the latch's cross-coupled pair adds
+its mismatch (see the design notes).
 
 ## Use
 
@@ -138,7 +143,7 @@ the sequencer's outputs by the same 1.0 ns. The flow's own `make lvs` is not use
 The sense slice is drawn by `layout/sense_slice.py` (`make layout`) with the kit's SG13_dev
 PCells, placed from one table of rows in the script. It writes `build/gds/sense_slice.gds` and
 `build/gds/sense_array.gds`, in which three slices abut for the checks of abutment. The slice is
-6.4 um wide, the pitch of two bitcell columns, and 68.9 um tall.
+6.4 um wide, the pitch of two bitcell columns, and 74.9 um tall.
 
 A row holds one to four devices, and the devices of a matched pair are mirror images about the
 centre of the slice. From the bitline end the rows are placed in this order.
@@ -148,9 +153,9 @@ centre of the slice. From the bitline end the rows are placed in this order.
 | p | write select, write driver |
 | n | write data inverter, precharge, equalize, column mux, precharge and equalize of the mux outputs |
 | p | coupling capacitors with the isolation row between them, auto-zero dummy, auto-zero switches, inverter nMOS, cross-coupling switches |
-| n | inverter pMOS in two rows, tie, data latch input pMOS, set-reset pMOS |
-| p | data latch input nMOS, set-reset nMOS, output driver nMOS |
-| n | output driver pMOS |
+| n | inverter pMOS in two rows, tie, reset pMOS of the latch's inner nodes, cross-coupled pMOS with the output reset pMOS |
+| p | latch cross-coupled nMOS, input pair, tail, set-reset nMOS in two rows, tie |
+| n | set-reset pMOS in two rows, tie |
 
 Every source, drain and gate reaches a vertical Metal3 trunk of its net through a Metal2 stub.
 The supplies and control lines cross the slice on Metal4 rails that join the next slice by
@@ -166,16 +171,14 @@ would read as an offset. The inverter pMOS follow the cross-coupling row across 
 without a tie row between them, and each is drawn as two parallel 0.8 um devices, which LVS
 merges.
 
-The data latch lies below the amplifier's pMOS, behind one tie row. Its four input pMOS share the
-first row of the latch and its four input nMOS the first row below the well edge, so the
-amplifier's outputs end at the input nMOS gates, 15.6 um from the amplifier. The four pMOS of the
-set-reset pair share the row below the input pMOS, and its four nMOS the row below the input
-nMOS. In both of these rows q_int runs on the track left of qb_int, so that the two inner gates
-reach their tracks without crossing, and the drains of the two halves leave at opposite ends of
-the row. The inner nMOS take their vss contact one stub pitch lower, clear of the drain stubs of
-their own row, and the middle node of the right-hand nMOS stack is joined on Metal1 without a
-track. The output driver's nMOS has a row of its own, and its pMOS sits in a separate well at the
-foot of the slice beside the q port.
+The data latch lies below the amplifier's pMOS, behind one tie row. Its clocked stage is
+mirror-symmetric like the amplifier, the set side on the right next to the sa_out track, with
+shorted dummies at the ends of its reset, cross-coupled, input and tail rows. The tail is drawn
+as two 0.75 um halves. The gates of each cross-coupled pair are joined on Metal1 straight down
+from the pMOS row to the nMOS row, and set_n crosses the slice in the pMOS row and rst_n in the
+nMOS row, so that no two crossing wires share a row. The tail and the middle nodes of the two
+nand stacks are joined on Metal1 without a track. The set-reset nands take the two rows below the
+tail and two rows in a well of their own at the foot of the slice, beside the q port.
 
 The Metal3 tracks keep each inverter's input away from its own output, because any capacitance
 between them is multiplied by the inverter's gain. Tracks 0 and 1 carry vss and vdd over the
@@ -184,57 +187,58 @@ right.
 
 | Tracks | Amplifier rows | Data latch rows |
 |---|---|---|
-| 2 and 11 | top1 and top2 at the islands, sa_en at its rail | dlat, then q on track 11 below the latch |
+| 2 and 11 | top1 and top2 at the islands, sa_en at its rail | dlat |
 | 3 and 10 | in1, in2 | rst_n, set_n |
 | 4 and 9 | azb at its rail, vss along the inputs | rst_mid, set_mid |
-| 5 and 8 | iso at the islands, then sa_outb, sa_out | sa_outb, sa_out, then qb_mid on track 5 |
-| 6 and 7 | az | q_int, qb_int |
+| 5 and 8 | iso at the islands, then sa_outb, sa_out | sa_outb, sa_out, then qb_int on track 5 |
+| 6 and 7 | az | q on track 7 |
 
 The vss pieces on tracks 4 and 9 lie between each inverter's input and its own output. The iso,
 az, sa_en and dlat lines have a trunk on each side, so their edges reach both inputs or both
-outputs alike. The latch's q_int and qb_int tracks are not a mirrored pair, so sa_outb has
-q_int beside it and sa_out has qb_int (0.74 and 0.59 fF in the fifth cut).
+outputs alike. In the fifth cut the latch's q_int and qb_int tracks were not a mirrored pair, so
+sa_outb had q_int beside it and sa_out had qb_int (0.74 and 0.59 fF). In the sixth cut set_n and
+rst_n carry 6.5 and 6.2 fF, each with seven connections and a trunk of about 15 um, the largest
+parts being dlat (1.6 and 1.3 fF) and vdd.
 
 The extraction of the slice (`signoff extract signoff/sense_slice.toml sense_slice`, capacitance
 only) gives the following wiring per slice, summed over every capacitor on each net of
 `build/extracted/sense_slice.spice`. The cuts are the layouts of commits 30d1fab (first), 0bb706a
-(second), ecef3e0 (fourth) and 384c57f (fifth); the third kept none of its trials. The pre-gain
-and offset come from the offset bench at tt without mismatch, and the access from the macro's
-checkerboard bench at ss with the extracted slice in place of the schematic one, all with
-RCNT = 3 except the first cut's (RCNT = 0).
+(second), ecef3e0 (fourth), 384c57f (fifth) and 5e67453 (sixth, with the clocked data latch);
+the third kept none of its trials. The pre-gain and offset come from the offset bench at tt
+without mismatch, and the access from the macro's checkerboard bench at ss with the extracted
+slice in place of the schematic one (the sixth cut's from replica_timing), all with RCNT = 3
+except the first cut's (RCNT = 0). The sixth cut's pre-gain is lower partly because the bench
+now prints it with the clocked stage loading the outputs.
 
-| Extracted figure | First cut | Second cut | Fourth cut | Fifth cut |
-|---|---|---|---|---|
-| slice height | 79.1 um | 79.1 um | 82.3 um | 68.9 um |
-| in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | 5.1, 5.3 fF | 5.1, 5.3 fF |
-| top1, top2 | 4.0, 4.6 fF | 3.4, 4.5 fF | 2.2, 2.3 fF | 2.2, 2.3 fF |
-| sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | 5.4, 5.3 fF | 5.5, 5.4 fF |
-| az, azb, iso | 8.2, 8.4, 5.4 fF | 7.9, 6.7, 7.1 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF |
-| dlat | 8.0 fF | 8.4 fF | 5.2 fF | 6.0 fF |
-| rst_n, set_n | 6.3, 6.3 fF | 8.6, 8.5 fF | 8.4, 8.4 fF | 3.4, 3.4 fF |
-| qb_int, q_int | 9.0, 8.0 fF | 9.6, 7.9 fF | 6.0, 4.4 fF | 4.7, 4.4 fF |
-| q | 4.9 fF | 10.8 fF | 1.2 fF | 1.8 fF |
-| pre_gain at tt | 1.46 | 2.31 | 3.72 | 3.65 |
-| offset at tt without mismatch | 8.5 mV | -1.0 mV | -2.3 mV | -2.6 mV |
-| access at ss in the macro | not run | 4.80 ns | 4.34 ns | 4.09 ns |
+| Extracted figure | First cut | Second cut | Fourth cut | Fifth cut | Sixth cut |
+|---|---|---|---|---|---|
+| slice height | 79.1 um | 79.1 um | 82.3 um | 68.9 um | 74.9 um |
+| in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | 5.1, 5.3 fF | 5.1, 5.3 fF | 5.1, 5.3 fF |
+| top1, top2 | 4.0, 4.6 fF | 3.4, 4.5 fF | 2.2, 2.3 fF | 2.2, 2.3 fF | 2.2, 2.3 fF |
+| sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | 5.4, 5.3 fF | 5.5, 5.4 fF | 5.9, 5.8 fF |
+| az, azb, iso | 8.2, 8.4, 5.4 fF | 7.9, 6.7, 7.1 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF |
+| dlat | 8.0 fF | 8.4 fF | 5.2 fF | 6.0 fF | 9.3 fF |
+| rst_n, set_n | 6.3, 6.3 fF | 8.6, 8.5 fF | 8.4, 8.4 fF | 3.4, 3.4 fF | 6.2, 6.5 fF |
+| qb_int, q_int | 9.0, 8.0 fF | 9.6, 7.9 fF | 6.0, 4.4 fF | 4.7, 4.4 fF | 3.9 fF, none (q) |
+| q | 4.9 fF | 10.8 fF | 1.2 fF | 1.8 fF | 3.7 fF |
+| pre_gain at tt | 1.46 | 2.31 | 3.72 | 3.65 | 2.49 |
+| offset at tt without mismatch | 8.5 mV | -1.0 mV | -2.3 mV | -2.6 mV | -0.3 mV |
+| access at ss in the macro | not run | 4.80 ns | 4.34 ns | 4.09 ns | 3.83 ns |
 
 The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
 `_offset_tt_extracted_slice_macro` and `_macro_checker_ss_ff_extracted_slice` (second),
-`_macro_checker_ss_extracted_slice_attempt2` (fourth) and
-`_macro_checker_ss_extracted_slice_attempt4` (fifth, with the wiring of every cut).
+`_macro_checker_ss_extracted_slice_attempt2` (fourth),
+`_macro_checker_ss_extracted_slice_attempt4` (fifth, with the wiring of every cut) and
+`runs/sim/2026-12-25_data_latch_trials` (sixth).
 
-The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice, which
-reads the checkerboard at ss in 3.52 ns (`runs/sim/2026-12-24_macro_checker_ss_iso_driven`). With
-the extraction in its place the second, fourth and fifth cuts read it at ss without a bit error,
-in 4.80, 4.34 and 4.09 ns against the specification's 4.0 ns. In the fifth cut a read of 0 takes
-1.08 ns from sa_en to the last Q edge and a read of 1 takes 1.31 ns. In a read of 1 the
-amplifier's outputs are 0.30 V apart at sa_en and the lower one is still at 0.66 V 600 ps later,
-so the nand on the losing side sags when dlat rises and holds back the set-reset pair. A trial
-that gave dlat a rail at each latch row made the nands faster and the reads of 0 take 0.98 ns,
-but the deeper sag made the access 4.10 ns, so it was not kept. Every one of these runs delayed
-the sequencer's outputs by 0.6 ns. With the 1.0 ns that the routed sequencer is held to, each
-access is 0.40 ns longer (3.35 against 3.75 ns at ss on the schematic, runs/ci/2026-12-24_ci_run_3
-and runs/ci/2026-12-25_ci_run), so the drawn slice would have to give back about half a nanosecond.
+The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice. The
+sixth cut's extraction reads at ss in 3.83 ns in replica_timing, against 4.48 ns for the fifth
+cut on the same bench, but with it the macro's checkerboard read takes 4.80 pJ at tt against the
+specification's 4.0 pJ, so it is not yet the macro's slice (see `signoff/pending`). The earlier
+cuts read the checkerboard at ss without a bit error in 4.80, 4.34 and 4.09 ns, with the former
+0.6 ns sequencer delay. In those cuts the static data latch's nands saw both amplifier outputs
+above their trip point at sa_en, and the nand on the losing side sagged until the pair had
+regenerated (see the design notes), which the clocked data latch of the sixth cut avoids.
 
 | Ports | Layer | Place |
 |---|---|---|
@@ -273,7 +277,7 @@ and holds about 500 to 600 mV between the mux outputs at SA_EN whatever the coun
 smaller counts only delay SA_EN.
 
 | RCNT | Replica cells | Access at ss | Least differential at SA_EN, ss | Access at ff | Least differential, ff |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | 0 | 2 | 3.666 ns | 614 mV | 1.851 ns | 828 mV |
 | 1 | 4 | 3.548 ns | 604 mV | 1.815 ns | 817 mV |
 | 2 | 6 | 3.508 ns | 598 mV | 1.805 ns | 811 mV |
@@ -335,7 +339,7 @@ drives D with the complement of the addressed word.
 The requests expected in each phase are listed below.
 
 | Phase | pre_req | lat_req | wr_req | rd_req | wl_req | az_req |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | read, clock high | 0 | 0 | 0 | 1 | 1 | 0 |
 | write, clock high | 0 | 1 | 1 | 0 | 1 | 0 |
 | idle, clock high | 0 | 1 | 0 | 0 | 0 | 0 |
