@@ -161,7 +161,7 @@ the inverter pair and the data latch's clocked stage mirrored about the slice's 
 the two MIM capacitors stacked over the pair. Its extraction reads both values from both columns at every corner (slice_read of the
 drawn-slice configuration, runs/ci/2026-12-25_ci_run, extracted). The macro with the extracted
 slice in place reads at ss in 3.83 ns (replica_timing, runs/sim/2026-12-25_data_latch_trials,
-extracted), but takes 4.80 pJ a read at tt against the specification's 4.0 pJ, so the macro's
+extracted), but takes 4.77 pJ a read at tt against the specification's 4.0 pJ, so the macro's
 figures above are those of the schematic slice.
 
 .. figure:: figures/sense_slice_layout.png

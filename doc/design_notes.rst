@@ -930,9 +930,12 @@ keeps the static latch (``nand_latch``), which follows the latch until it has re
 the clocked stage the conventional latch's sigma fell from 11.0 to 5.0 mV over the model's six
 seeds, because the decision was taken before its cross-coupled pair added its mismatch.
 
-On the schematic the read at ss takes 3.52 ns (504 ps from ``sa_en`` to ``q``). On the
+On the schematic the read at ss takes 3.52 ns (504 ps from ``sa_en`` to ``q``), and the read
+energy at tt rises from 3.74 to 3.96 pJ, 1% inside the specification's 4.0 pJ. No split by net
+was run, but the clocked stage discharges its inner nodes and one output in every read, which the
+static latch did not, and ``dlat`` has a wider driver and more gate on it. On the
 extraction of the redrawn slice it takes 3.83 ns, against 4.48 ns with the former latch, but the
-read energy at tt is 4.80 pJ there, against the specification's 4.0 pJ, so the macro rows still
+read energy at tt is 4.77 pJ there, against the specification's 4.0 pJ, so the macro rows still
 run on the schematic slice. The sf offset over eight samples moved from 4.26 to 4.65 mV. The
 runs are in ``runs/sim/2026-12-25_data_latch_trials``.
 

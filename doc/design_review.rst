@@ -307,9 +307,9 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
      - The clocked stage and the heavier ``dlat`` line draw more from VDDA, 3.75 to 3.88 pJ per
        read at tt integrated over ``replica_timing``, which halves the margin to 4.0 pJ.
      - uses the read_energy margin
-     - No fix on the schematic. On the extracted slice the read takes 4.80 pJ at tt, which is
+     - No fix on the schematic. On the extracted slice the read takes 4.77 pJ at tt, which is
        why the macro rows stay on the schematic slice (see signoff/pending).
-     - ``macro_checker --corner tt`` in the whole CI; extracted, 4.80 pJ
+     - ``macro_checker --corner tt``: 3.96 pJ on the schematic, 4.77 pJ extracted
        (``runs/sim/2026-12-25_data_latch_trials``).
    * - W3
      - The slower ``dlat`` edge (220 to 343 ps at ss) delays the falling-edge sequence, so

@@ -233,7 +233,7 @@ The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
 
 The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice. The
 sixth cut's extraction reads at ss in 3.83 ns in replica_timing, against 4.48 ns for the fifth
-cut on the same bench, but with it the macro's checkerboard read takes 4.80 pJ at tt against the
+cut on the same bench, but with it the macro's checkerboard read takes 4.77 pJ at tt against the
 specification's 4.0 pJ, so it is not yet the macro's slice (see `signoff/pending`). The earlier
 cuts read the checkerboard at ss without a bit error in 4.80, 4.34 and 4.09 ns, with the former
 0.6 ns sequencer delay. In those cuts the static data latch's nands saw both amplifier outputs
