@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 N ?= 40
 JOBS ?= $(shell nproc)
-CI_RECORD ?= runs/ci/2026-12-25_ci_run.txt
+CI_RECORD ?= runs/ci/2026-12-25_ci_run_4.txt
 
 .PHONY: all rtl sequencer_bench sequencer_reset venv stimulus layout flow model typ mc datasheet signoff test check clean
 

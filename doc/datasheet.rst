@@ -68,16 +68,16 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C, wcs passives), sf (1.08 V, 
 =====================================================  =======  =======  =======  =======  =======
 Figure                                                 tt       ss       sf       fs       ff
 =====================================================  =======  =======  =======  =======  =======
-Clock-to-data access, ns (limit 4.0 at ss)             2.73     3.75     3.21     3.20     2.15
-Least bitline differential at SA_EN, mV                603      513      530      525      710
-Read energy from VDDA per 8-bit read, pJ               3.74     2.44     2.33     2.91     6.54
-Average IDDA at 100 MHz, reading, mA                   0.31     0.23     0.22     0.27     0.50
-Offset sigma after auto-zero, mV (40 samples)          2.53     2.37     3.70     2.59     2.79
-Offset sigma of the conventional latch, mV             9.34
+Clock-to-data access, ns (limit 4.0 at ss)             2.57     3.52     3.02     3.01     2.05
+Least bitline differential at SA_EN, mV                606      516      533      527      713
+Read energy from VDDA per 8-bit read, pJ               3.96     2.63     2.50     3.10     6.80
+Average IDDA at 100 MHz, reading, mA                   0.33     0.24     0.23     0.29     0.52
+Offset sigma after auto-zero, mV (40 samples)          2.10     2.03     3.94     2.05     2.28
+Offset sigma of the conventional latch, mV             9.74
 =====================================================  =======  =======  =======  =======  =======
 
 Every figure comes from the checkerboard read and the offset benches of the whole CI run
-runs/ci/2026-12-25_ci_run (RCNT = 3, 40 mismatch samples at each corner). Average IDDA is the
+runs/ci/2026-12-25_ci_run_4 (RCNT = 3, 40 mismatch samples at each corner). Average IDDA is the
 read energy over 10 ns and the supply.
 
 .. figure:: figures/access_by_corner.png
@@ -91,7 +91,8 @@ read energy over 10 ns and the supply.
    N=40). Schematic.
 
 The two amplifiers have the same total MOS gate area, 1.61 um2. At tt the auto-zeroed pair's
-sigma is 0.27 of the latch's (runs/ci/2026-12-25_ci_run), against the specification's 0.5.
+sigma is 0.22 of the latch's (runs/ci/2026-12-25_ci_run_4), against the specification's 0.5.
+The conventional slice keeps a static nand data latch, so its figure is the latch's own.
 
 Clock stopped
 -------------
@@ -117,7 +118,7 @@ Replica count
 
 RCNT sets how many replica cells pull the replica bitline, and so how early SA_EN fires. A count
 is recommended only if its least bitline differential at SA_EN over every corner is at least
-30 mV plus six times the worst corner's offset sigma, 52 mV here. Every count holds about 600 mV,
+30 mV plus six times the worst corner's offset sigma, 54 mV here. Every count holds about 600 mV,
 because the low mux output stops near 0.47 V whatever the count, and RCNT = 3 is the fastest.
 
 =====  =============  ============  =====================  ============  =====================
@@ -140,10 +141,10 @@ A real-number SystemVerilog model of the read column (``rtl/read_column.sv``) gi
 time from the word-line path, the cell current into the bitline capacitance, the replica delay
 for each count, the coupling ratio, the pre-gain and the regeneration of the latched pair. Its
 parameters are fitted at each corner from block runs (``python -m piste.model``). Its access
-agrees with the transistor read within 1.8 to 4.0% at the five corners
-(runs/ci/2026-12-25_ci_run). At tt it places SA_EN 25% earlier for the auto-zeroed amplifier
+agrees with the transistor read within 1.4 to 3.5% at the five corners
+(runs/ci/2026-12-25_ci_run_4). At tt it places SA_EN 25% earlier for the auto-zeroed amplifier
 than for the conventional latch at a bit-failure probability of 1e-9 (125 against 168 ps from
-WL_EN), with offset sigmas from six seeds each. The 40-sample sigmas of make mc give 20.7%, and
+WL_EN), with offset sigmas from six seeds each. The 40-sample sigmas of make mc give 22.0%, and
 the auto-zeroed offset was measured with a later SA_EN than the model places, so the saving is an
 upper bound.
 
@@ -151,7 +152,7 @@ upper bound.
 
    Bit-failure probability against the delay from WL_EN to SA_EN for both amplifiers, from the
    model fitted at tt with offset sigmas from its own six mismatch samples
-   (runs/model/2026-12-25_model_tt, the curve of make model). Model.
+   (runs/model/2026-12-25_model_tt_clocked_latch, the curve of make model). Model.
 
 Layout
 ------
@@ -159,7 +160,7 @@ Layout
 The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 74.9 um tall, with
 the inverter pair and the data latch's clocked stage mirrored about the slice's centre line and
 the two MIM capacitors stacked over the pair. Its extraction reads both values from both columns at every corner (slice_read of the
-drawn-slice configuration, runs/ci/2026-12-25_ci_run, extracted). The macro with the extracted
+drawn-slice configuration, runs/ci/2026-12-25_ci_run_4, extracted). The macro with the extracted
 slice in place reads at ss in 3.83 ns (replica_timing, runs/sim/2026-12-25_data_latch_trials,
 extracted), but takes 4.77 pJ a read at tt against the specification's 4.0 pJ, so the macro's
 figures above are those of the schematic slice.

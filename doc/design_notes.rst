@@ -844,7 +844,8 @@ the 1 (``runs/sim/2026-12-25_ci_time_trials``, runs 7 and 8).
 
 CI over its time
 ----------------
-The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min. In a macro run about 60%
+The whole CI took 63 to 75 min on 8 cores against an aim of 30 to 40 min, and 53 min in
+``runs/ci/2026-12-25_ci_run_4``, whose simulations add up to about 24,800 CPU seconds. In a macro run about 60%
 of the CPU samples fall in the PSP model and the maths library, and in an offset trial the matrix
 load, which is mostly device evaluation, takes 92% of the time. A coarser step, trapezoidal
 integration, bypass, other gmin stepping and saved states were tried and either moved access by

@@ -271,7 +271,10 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
      - No fix, because the bench may read no recorded run and 40 samples would add 70 minutes
        of CPU at tt. The README gives the spread.
      - ``runs/model/2026-12-25_model_tt``: 25.2% from six seeds, 20.7% with the 40 samples of
-       ``runs/mc/seed7_n40``, 14.5 to 30.0% for those samples six at a time.
+       ``runs/mc/seed7_n40``, 14.5 to 30.0% for those samples six at a time. With the clocked
+       data latch: 25.4% from six seeds, 22.0% with the 40 samples of the new
+       ``runs/mc/seed7_n40``, 17.5 to 30.0% six at a time
+       (``runs/model/2026-12-25_model_tt_clocked_latch``).
    * - V5
      - The slice run timed ``sa_en`` to ``q`` on a falling ``q``, while the macro's slowest read
        turns ``q`` high, which spent about 3 points of the 10% on a bias.

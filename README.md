@@ -29,7 +29,7 @@ through d_cosim, produces the phases from the clock and the replica.
 ## Results
 
 Every figure below comes from the schematic netlists in `netlist/` simulated by `signoff run` in
-the whole CI run of 2026-12-25 (runs/ci/2026-12-25_ci_run_3), except the layout rows, which come from
+the whole CI run of 2026-12-25 (runs/ci/2026-12-25_ci_run_4), except the layout rows, which come from
 the drawn sense slice, and the logic and flow rows. The macro benches still simulate the schematic
 slice (see Layout). The sequencer's outputs are delayed 1.0 ns in the macro, the clock-to-output
 that the routed sequencer is held to. The runs behind the other records are under `runs/`, each
@@ -38,33 +38,33 @@ with the command that made it. Rows not met, and every part not built yet, are l
 
 | Row | Limit | Worst measured | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.75 ns (3.35 ns with the former 0.6 ns sequencer delay) | ss | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 513 mV | ss | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.74 pJ | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.69 mV (2.37 to 3.69 mV over the five corners) | sf | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.52 mV | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.34 mV | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.27 (2.52 against 9.34 mV) | tt | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.69 mV, missed at sf (2.37 to 2.78 mV elsewhere) | sf | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.12 mV | ss, -40 C | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.020 mV | ss | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.9 deg | ff | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 246 ps | ff | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Model access time against transistors (model_agreement) | at most 10% | 4.0% (3.08 against 3.21 ns; 1.8 to 4.0% over the five corners) | sf | model against schematic | runs/ci/2026-12-25_ci_run_3 |
-| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | 25.2% (125 against 168 ps), an upper bound from six seeds (see Model) | tt | model | runs/ci/2026-12-25_ci_run_3 |
-| Coupling ratio at sa_en (coupling_ratio, own row) | at least 0.5 at ss and ff | 0.550 | ff | schematic | runs/ci/2026-12-25_ci_run_3 |
-| Sequencer testbench failures (sequencer_function) | 0 | 0 (2,731 checks over 156 cycles) | logic | Icarus | runs/ci/2026-12-25_ci_run_3 |
-| Sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 (28,828 samples) | logic | Icarus | runs/ci/2026-12-25_ci_run_3 |
-| Stock flow routing violations (flow_routed) | 0 | 0 | slow and fast | routed sequencer | runs/ci/2026-12-25_ci_run_3 |
-| Stock flow setup slack (flow_setup_slack) | at least 0 ns | 0.084 ns | slow | routed sequencer | runs/ci/2026-12-25_ci_run_3 |
-| Stock flow hold slack (flow_hold_slack) | at least 0 ns | 0.198 ns | fast | routed sequencer | runs/ci/2026-12-25_ci_run_3 |
-| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run_3 |
-| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run_3 |
-| Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/ci/2026-12-25_ci_run_3 |
+| Pattern read, bit errors (pattern_read) | 0 at tt | 0 | tt | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Checkerboard read, bit errors (checkerboard_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Inverse checkerboard read, bit errors (inverse_read) | 0 at every corner | 0 | every corner | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Clock-to-data access (access_time) | at most 4.0 ns at ss | 3.52 ns (3.75 ns with the static data latch, runs/ci/2026-12-25_ci_run_3) | ss | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Bitline differential at SA_EN (bitline_differential) | at least 30 mV | 516 mV | ss | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Read energy from VDDA per read at 100 MHz (read_energy) | at most 4.0 pJ at tt | 3.96 pJ (3.74 pJ with the static data latch) | tt | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Offset sigma after auto-zero, 40 samples (offset_sigma) | at most 5 mV at every corner | 3.94 mV (2.03 to 3.94 mV over the five corners) | sf | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Offset sigma at typical (offset_sigma_typical) | at most 5 mV at tt | 2.10 mV | tt | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Conventional latch offset sigma (latch_offset_sigma, stretch) | no limit | 9.74 mV | tt | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Offset sigma ratio (goal offset_sigma_ratio) | at most 0.5 | 0.22 (2.10 against 9.74 mV) | tt | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Offset sigma, stretch (offset_sigma_3mv) | at most 3 mV at every corner | 3.94 mV, missed at sf (2.03 to 2.28 mV elsewhere) | sf | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Auto-zero settled, slow and cold (az_settling) | at most 2 mV at ss, -40 C | 0.10 mV | ss, -40 C | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Auto-zero settled from power-up and both latched states (az_startup) | at most 2 mV | 0.033 mV | ss | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Phase margin of the auto-zero loop (az_stability) | at least 45 deg | 93.3 deg | ff | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Boost of the auto-zero line in the one-slice bench (az_boost_one_slice, own row) | at most 200 mV | 176 mV | ss | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Precharge after iso has fallen in a read (precharge_after_iso, own row) | at least 100 ps | 245 ps | ff | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Model access time against transistors (model_agreement) | at most 10% | 3.5% (3.40 against 3.52 ns; 1.4 to 3.5% over the five corners) | ss | model against schematic | runs/ci/2026-12-25_ci_run_4 |
+| SA_EN delay saving at 1e-9 (saen_saving, stretch) | at least 25% at tt | 25.4% (125 against 168 ps), an upper bound from six seeds (see Model) | tt | model | runs/ci/2026-12-25_ci_run_4 |
+| Coupling ratio at sa_en (coupling_ratio, own row) | at least 0.5 at ss and ff | 0.552 | ff | schematic | runs/ci/2026-12-25_ci_run_4 |
+| Sequencer testbench failures (sequencer_function) | 0 | 0 (2,731 checks over 156 cycles) | logic | Icarus | runs/ci/2026-12-25_ci_run_4 |
+| Sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 (28,828 samples) | logic | Icarus | runs/ci/2026-12-25_ci_run_4 |
+| Stock flow routing violations (flow_routed) | 0 | 0 | slow and fast | routed sequencer | runs/ci/2026-12-25_ci_run_4 |
+| Stock flow setup slack (flow_setup_slack) | at least 0 ns | 0.084 ns | slow | routed sequencer | runs/ci/2026-12-25_ci_run_4 |
+| Stock flow hold slack (flow_hold_slack) | at least 0 ns | 0.198 ns | fast | routed sequencer | runs/ci/2026-12-25_ci_run_4 |
+| Latch-up tie distance (latchup_tie_distance) | at most 20 um | 14.635 um | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run_4 |
+| Spacing beside wide metal (wide_metal_spacing) | 0 violations | 0 | tt | layout, three abutted slices | runs/ci/2026-12-25_ci_run_4 |
+| Drawn slice reads 0 and 1 from both columns, bit errors (slice_read in `signoff/sense_slice.toml`) | 0 at every corner | 0 | every corner | extracted layout | runs/ci/2026-12-25_ci_run_4 |
 
 The sense amplifier (`sense_amp`) and the conventional latch it is compared with (`latch_sa`)
 both have a total MOS gate area of 1.61 um2 (1.612 and 1.616 um2, the sum of W x L). The
@@ -116,19 +116,23 @@ It fits the model, runs it in Icarus (`rtl/read_column_access.sv`) over the same
 macro deck and prints `access_error_pct`. At typical it also runs six mismatch seeds of each offset
 bench, fits both sigmas and prints `saen_saving_pct`, the saving in WL_EN-to-SA_EN delay at a
 bit-failure probability of 1e-9 per bit. Its decks run four at a time, each ngspice on one
-thread, and the run took about 3 minutes at each corner and 6.6 minutes at typical in CI. Over the five corners the model's access agrees with the
-transistors' within 1.8 to 4.0%, the model being the faster. In the macro's regime the access is a
+thread, and the run took 2 to 3 minutes at each corner and 4.8 minutes at typical in CI
+(runs/ci/2026-12-25_ci_run_4). Over the five corners the model's access agrees with the
+transistors' within 1.4 to 3.5%, the model being the faster. In the macro's regime the access is a
 sum of fitted block delays, because every read's pre-amplified split exceeds the slice run's, so
 the regeneration term is zero.
 
-The saving is 25.2% against the stretch goal of 25% (runs/model/2026-12-25_model_tt), with offset
-sigmas of 1.61 and 10.97 mV from the bench's six seeds. It is not a firm figure. The same fit with
-the 40-sample sigmas of `make mc SEED=7 N=40` (2.37 and 9.55 mV) gives 20.7%, and those samples
-taken six at a time give 14.5 to 30.0%. The auto-zeroed amplifier's offset is also measured with
-SA_EN about 470 ps after the word line, while at 1e-9 the model places it 15 ps after, where the
-pre-gain has not built up, so the saving is an upper bound. The bitline slews at about 3 mV/ps at
-tt, so the required splits (10 mV for the auto-zeroed amplifier, 66 mV for the latch) come 15 and
-58 ps after the word line, and the 110 ps from WL_EN to the word line is common to both.
+The saving is 25.4% against the stretch goal of 25% (runs/model/2026-12-25_model_tt_clocked_latch),
+with offset sigmas of 1.56 and 10.83 mV from the bench's six seeds. It is not a firm figure. The
+same fit with the 40-sample sigmas of `make mc SEED=7 N=40` (2.21 and 10.16 mV, runs/mc/seed7_n40)
+gives 22.0%, and those samples taken six at a time give 17.5 to 30.0%. It also moves with the
+fitted bitline curve: a wider gate on the latch command moved `sa_en` by about 13 ps and the
+saving to 22.6% with almost the same sigmas (runs/sim/2026-12-25_data_latch_trials). The
+auto-zeroed amplifier's offset is also measured with SA_EN about 470 ps after the word line,
+while at 1e-9 the model places it 15 ps after, where the pre-gain has not built up, so the saving
+is an upper bound. The bitline slews at about 3 mV/ps at tt, so the required splits (9.5 mV for
+the auto-zeroed amplifier, 67 mV for the latch) come 15 and 58 ps after the word line, and the
+110 ps from WL_EN to the word line is common to both.
 
 ## Sequencer flow
 
@@ -270,9 +274,9 @@ layout_rules of `signoff/piste_sense.toml`.
 The benches run with RCNT = 3 (eight replica cells) and load every Q with 10 fF of wire and a
 kit flip-flop D pin. RCNT = 3 is the recommended count. It is the fastest, and a count is
 recommended only if its least bitline differential at SA_EN over every corner is at least 30 mV
-plus six times the worst corner's offset sigma (30 + 6 x 3.70 = 52 mV with the schematic's
-figures). At RCNT = 3 the least differential is far above that (513 mV at ss in the macro's
-checkerboard read, runs/ci/2026-12-25_ci_run), because the low mux output stops near 0.47 V
+plus six times the worst corner's offset sigma (30 + 6 x 3.94 = 54 mV with the schematic's
+figures). At RCNT = 3 the least differential is far above that (516 mV at ss in the macro's
+checkerboard read, runs/ci/2026-12-25_ci_run_4), because the low mux output stops near 0.47 V
 and holds about 500 to 600 mV between the mux outputs at SA_EN whatever the count. The
 smaller counts only delay SA_EN.
 
