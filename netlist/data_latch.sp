@@ -1,14 +1,10 @@
 .include gates.sp
 
-* Data latch: a clocked differential stage on the amplifier outputs and a set-reset latch.
-* At sa_en the amplifier outputs are already 0.3 V or more apart at a common level near 0.9 V
-* (ss, 125 C), one of them near vdd, so a static gate on each output sees both above its trip
-* and sags on the losing side. The clocked stage compares the two outputs instead of each with a
-* trip point: with dlat low it holds set_n and rst_n high, and when dlat rises the output that
-* is higher pulls its side down first and the cross-coupled pair completes the decision.
 .subckt data_latch sa_out sa_outb dlat q vdd vss mm=1
 
 * clocked differential stage
+* At sa_en both amplifier outputs can sit above a gate's trip point (1.07 and 0.74 V at ss), so
+* the stage compares them with each other. It is reset while dlat is low.
 xt tail dlat vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm} $ decides in about 0.2 ns at ss once dlat is up
 xi1 set_mid sa_out tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm} $ twice minimum L, its offset reaches the bitline divided by the pre-gain
 xi2 rst_mid sa_outb tail vss sg13_lv_nmos w=1.0u l=0.26u mm_ok={mm} $ twice minimum L, its offset reaches the bitline divided by the pre-gain
