@@ -10,16 +10,6 @@ xpa2 n2 a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b n2 vdd sg13_lv_pmos w={wp} l=0.13u
 .ends phase_aoi21
 
-* y = not((a1 + a2) b)
-.subckt phase_oai21 a1 a2 b y vdd vss wn=1u wp=1u
-xnb y b n1 vss sg13_lv_nmos w={wn} l=0.13u
-xna1 n1 a1 vss vss sg13_lv_nmos w={wn} l=0.13u
-xna2 n1 a2 vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa1 n2 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpa2 y a2 n2 vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends phase_oai21
-
 * y = not((a1 + a2) b c), b nearest the output
 .subckt phase_oai211 a1 a2 b c y vdd vss wn=1u wp=1u
 xnb y b n1 vss sg13_lv_nmos w={wn} l=0.13u
@@ -31,6 +21,34 @@ xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpa1 n3 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpa2 y a2 n3 vdd sg13_lv_pmos w={wp} l=0.13u
 .ends phase_oai211
+
+* y = not((w + a z) b c), z nearest the output
+.subckt phase_mux_gate w a z b c y vdd vss wn=1u wp=1u
+xnw y w n1 vss sg13_lv_nmos w={wn} l=0.13u
+xnz y z n2 vss sg13_lv_nmos w={wn} l=0.13u
+xna n2 a n1 vss sg13_lv_nmos w={wn} l=0.13u
+xnb n1 b n3 vss sg13_lv_nmos w={wn} l=0.13u
+xnc n3 c vss vss sg13_lv_nmos w={wn} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpw y w n4 vdd sg13_lv_pmos w={wp} l=0.13u
+xpa n4 a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpz n4 z vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends phase_mux_gate
+
+* y = not((a1 + a2) b c d), a1 and a2 nearest the output
+.subckt phase_oai2111 a1 a2 b c d y vdd vss wn=1u wp=1u
+xna1 y a1 n1 vss sg13_lv_nmos w={wn} l=0.13u
+xna2 y a2 n1 vss sg13_lv_nmos w={wn} l=0.13u
+xnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
+xnc n2 c n3 vss sg13_lv_nmos w={wn} l=0.13u
+xnd n3 d vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa1 n4 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpa2 y a2 n4 vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpd y d vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends phase_oai2111
 
 * y = not((a1 + a2 + a3) b), b nearest the output
 .subckt phase_oai31 a1 a2 a3 b y vdd vss wn=1u wp=1u
@@ -117,24 +135,30 @@ xisl iso iso_low vdd vss inv wn=0.3u wp=0.6u
 * once sa_en is high, and a mux opened first would lift the inputs of a latch still deciding.
 xrest sa_en wr_low iso_low rest_n vdd vss nand3 wn=0.5u wp=0.5u
 
-* equaliser and read mux
-xeqg hi rest_n eq_off_n vdd vss nand2 wn=1u wp=0.6u
-xeqd eq_off_n eq_n vdd vss inv wn=0.8u wp=3u $ 23 fF of equaliser gates and wire, rise leads az
-xm0g wr_req a0 hi rest_n mux0_off_n vdd vss phase_oai211 wn=1.2u wp=0.6u
-xm0d mux0_off_n mux0_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire, rise leads az
-xm1g wr_req a0_n hi rest_n mux1_off_n vdd vss phase_oai211 wn=1.2u wp=0.6u
-xm1d mux1_off_n mux1_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire, rise leads az
+* equaliser and read mux, off once az is seen low in a read and at once in a write
+* Their turn-off lifts both mux outputs by about 40 mV, which the auto-zero loop at ss and -40 C
+* cannot take up in the last part of its phase, so it reaches the held inputs as a common-mode
+* step instead.
+xeqg wr_req az_low hi rest_n eq_off_n vdd vss phase_oai211 wn=1.2u wp=0.6u
+xeqd eq_off_n eq_n vdd vss inv wn=0.8u wp=3u $ 23 fF of equaliser gates and wire
+xm0g wr_req a0 az_low hi rest_n mux0_off_n vdd vss phase_mux_gate wn=1.2u wp=0.6u
+xm0d mux0_off_n mux0_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire
+xm1g wr_req a0_n az_low hi rest_n mux1_off_n vdd vss phase_mux_gate wn=1.2u wp=0.6u
+xm1d mux1_off_n mux1_n vdd vss inv wn=0.8u wp=3u $ 24 fF of mux gates and wire
 
 * precharge, held until az is seen on
 xpaz az_req az_low hold_n vdd vss nand2 wn=0.3u wp=0.3u
 xpg rest_n hold_n pre_req_n pre_on vdd vss nand3 wn=0.6u wp=0.5u
 xpd pre_on pre_n vdd vss inv wn=1u wp=1.5u $ 33 fF of precharge gates and wire, not timing
 
-* auto-zero, off once the equaliser and the unselected mux are seen off, on once iso is
-* seen high and sa_en low
-xrdy mux0_n mux1_n eq_n open_n vdd vss phase_oai21 wn=1u wp=0.6u
-xazg open_n iso sa_low az_off vdd vss nand3 wn=1.2u wp=1u
-xazp az az_off vb_az vb_az sg13_lv_pmos w=2.5u l=0.13u $ az rises early in the low phase
+* auto-zero, off with its request, on once iso is seen high and sa_en low
+* The pmos gate follows az_off through two inverters, so the pmos releases its channel charge
+* into a line that the nmos is already pulling down, instead of lifting az and the inputs
+* as auto-zero ends.
+xazg az_req iso sa_low az_off vdd vss nand3 wn=1.2u wp=1u
+xazd1 az_off azp_n vdd vss inv wn=0.3u wp=0.6u
+xazd2 azp_n azp vdd vss inv wn=0.6u wp=0.6u
+xazp az azp vb_az vb_az sg13_lv_pmos w=2.5u l=0.13u $ az rises early in the low phase
 xazn az az_off vss vss sg13_lv_nmos w=2u l=0.13u $ az falls ahead of wl_en
 xbaz az_off az vb_az vdd vss phase_bootstrap cw=2.6u cl=2.6u
 xazb1 az_off azb_n vdd vss inv wn=0.3u wp=0.6u
@@ -177,10 +201,11 @@ xws1d wsel1_n wsel1 vdd vss inv wn=1u wp=2u $ 25 fF of write-select gates and wi
 xpe1 wl_req pdec_en_n vdd vss inv wn=0.6u wp=1.2u
 xpe2 pdec_en_n pdec_en vdd vss inv wn=1.2u wp=3u $ eight predecoder enables and wire
 
-* word-line enable once a dummy predecoder, enabled by pdec_en, has risen, closed at done
+* word-line enable once a dummy predecoder, enabled by pdec_en, has risen and the equaliser and
+* the unselected mux are seen off, closed at done
 xdp vdd vdd pdec_en dummy vdd vss decode_and3
 xdl dummy vdd vss phase_predecode_load
-xwlg az_low dummy done_b wl_en_n vdd vss nand3 wn=2u wp=1u
+xwlg mux0_n mux1_n eq_n dummy done_b wl_en_n vdd vss phase_oai2111 wn=2u wp=1u
 xwld wl_en_n wl_en vdd vss inv wn=1.5u wp=5u $ 16 row nand3 inputs and wire, about 55 fF
 
 * replica word line and precharge
