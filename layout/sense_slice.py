@@ -52,12 +52,12 @@ ROWS = [
      ("xpm.xpb1", "p", 0.3, 0.13, "vdd", "pre_n", "blb1", 4.9, "r")],
     [("xpm.xe0", "p", 0.3, 0.13, "bl0", "eq_n", "blb0", 1.2, "l"),
      ("xpm.xe1", "p", 0.3, 0.13, "bl1", "eq_n", "blb1", 4.9, "r")],
-    [("xpm.xm0", "p", 0.5, 0.13, "bl0", "mux0_n", "bl_mx", 1.2, "l"),
-     ("xpm.xm1", "p", 0.5, 0.13, "bl1", "mux1_n", "bl_mx", 4.7, "r")],
+    [("xpm.xm0", "p", 0.5, 0.13, "bl_mx", "mux0_n", "bl0", 1.2, "l"),
+     ("xpm.xm1", "p", 0.5, 0.13, "bl_mx", "mux1_n", "bl1", 4.7, "r")],
     [("xpm.xmb0", "p", 0.5, 0.13, "blb0", "mux0_n", "blb_mx", 1.2, "l"),
      ("xpm.xmb1", "p", 0.5, 0.13, "blb1", "mux1_n", "blb_mx", 4.7, "r")],
-    [("xpm.xpm", "p", 0.3, 0.13, "vdd", "pre_n", "bl_mx", 1.2, "l"),
-     ("xpm.xpbm", "p", 0.3, 0.13, "vdd", "pre_n", "blb_mx", 4.9, "r")],
+    [("xpm.xpm", "p", 0.3, 0.13, "vdd", "pre_n", "bl_mx", 2.35, "l"),
+     ("xpm.xpbm", "p", 0.3, 0.13, "vdd", "pre_n", "blb_mx", 3.75, "r")],
     [("xpm.xem", "p", 0.3, 0.13, "bl_mx", "eq_n", "blb_mx", 2.6, "l")],
     "ntap",
     "straps",
@@ -131,8 +131,8 @@ TRACKS = {
     "vss": [0, 13], "vdd": [1, 12],
     "bl0": [2], "blb0": [3], "blb1": [10], "bl1": [11], "d": [7],
     "wsel0": [4], "wsel1": [9], "wbl": [5], "wblb": [8], "wr_en": [6], "n0": [4], "n1": [9], "db": [6],
-    "mux0_n": [4], "pre_n": [5], "bl_mx": [6], "blb_mx": [7], "eq_n": [8], "mux1_n": [9],
-    "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [5, 8], "sa_outb": [5],
+    "mux0_n": [4], "eq_n": [4, 9], "pre_n": [5, 8], "bl_mx": [6], "blb_mx": [7], "mux1_n": [9],
+    "top1": [2], "in1": [3], "azb": [4, 9], "sa_en": [2, 11], "iso": [4, 9], "sa_outb": [5],
     "az": [6, 7], "sa_out": [8], "in2": [10], "top2": [11],
     "dlat": [2, 11], "rst_n": [3], "rst_mid": [4], "qb_int": [5], "q": [7], "set_mid": [9],
     "set_n": [10],
@@ -140,9 +140,23 @@ TRACKS = {
 CONTROLS = ["wsel0", "wsel1", "wr_en", "pre_n", "eq_n", "mux0_n", "mux1_n", "iso", "az", "azb",
             "sa_en", "dlat"]
 
+# lines with a rail at each row that uses them, so that no trunk of theirs runs beside a mux output
+EVERY_ROW = {"pre_n", "eq_n"}
+
 # rails of the amplifier's switch lines, placed about the middle of the capacitor pair so that
-# their edges kick both top-plate islands and both bottom plates alike
+# their edges kick both top-plate islands and both bottom plates alike; their trunks are
+# mirrored about the middle too, so that they run as far under either bottom plate
 CENTRED = {"az": [0.0], "iso": [-1.71, 1.71]}
+
+# the rails of such a line joined on metal5 over a vss track
+JOINS = {"pre_n": 0, "eq_n": 13}
+
+# trunks that span the same height, so that the rails crossing one cross both
+MATCHED = [("bl_mx", "blb_mx")]
+
+# vdd between each mux line and the mux output beside it, where both run; it takes a rail of its
+# own within the mux rows
+GUARDS = [("vdd", 5, "mux0_n", "bl_mx"), ("vdd", 8, "mux1_n", "blb_mx")]
 
 TOP_PORTS = ["bl0", "blb0", "bl1", "blb1", "d"]
 BOTTOM_PORTS = ["q"]
@@ -359,21 +373,40 @@ class Slice:
             for offset in offsets:
                 self.rail(net, self.middle + offset)
 
-        # other control rails at the first row that uses each line
+        # other control rails at the first row that uses each line, or at every such row
         taken = [y for ys in self.rails.values() for y in ys] + self.reserved
         for net in CONTROLS:
             if net in CENTRED:
                 continue
+            placed = False
             for gate_y, low_y, high_y, gates in levels:
-                if net not in gates:
+                if net not in gates or (placed and net not in EVERY_ROW):
                     continue
                 free = [y for y in (gate_y, low_y, high_y) if all(abs(y - t) > 0.55 for t in taken)]
-                if free:
-                    self.rail(net, free[0])
-                    taken.append(free[0])
-                    break
-            else:
-                raise SystemExit(f"no room for the {net} rail")
+                if not free:
+                    raise SystemExit(f"no room for the {net} rail")
+                self.rail(net, free[0])
+                taken.append(free[0])
+                placed = True
+
+        # a rail of each guard's net within the rows of the line it guards
+        for net, track, line, _ in GUARDS:
+            ys = self.ends[(line, TRACKS[line][0])]
+            if any(min(ys) <= y <= max(ys) for y in self.rails[net]):
+                continue
+            free = [y for level in levels for y in level[:3]
+                    if min(ys) <= y <= max(ys) and all(abs(y - t) > 0.55 for t in taken)]
+            if not free:
+                raise SystemExit(f"no room for the {net} rail beside {line}")
+            self.rail(net, free[0])
+            taken.append(free[0])
+
+        # joins
+        for net, track in JOINS.items():
+            ys = self.rails[net]
+            for y in ys:
+                self.square("via4", TRACK[track], y, 0.19)
+            self.box("metal5", TRACK[track] - 0.15, min(ys) - 0.15, TRACK[track] + 0.15, max(ys) + 0.15, net)
 
         # trunks
         for net, ys in self.rails.items():
@@ -381,18 +414,45 @@ class Slice:
                 for y in ys:
                     self.square("via3", TRACK[track], y, 0.19)
                     self.ends.setdefault((net, track), []).append(y)
+        trunks = {}
         for (net, track), ys in sorted(self.ends.items()):
-            low, high = min(ys) - 0.15, max(ys) + 0.15
-            if net in ("vdd", "vss"):
-                low, high = 0.0, self.height
-            if net in TOP_PORTS:
-                high = self.height
-            if net in BOTTOM_PORTS:
-                low = 0.0
+            groups = [ys]
+            if net in JOINS:
+                nearest = [min(self.rails[net], key=lambda rail: abs(rail - y)) for y in ys]
+                groups = [[y for y, rail in zip(ys, nearest) if rail == r] for r in self.rails[net]]
+            for group in groups:
+                low, high = min(group) - 0.15, max(group) + 0.15
+                if net in ("vdd", "vss"):
+                    low, high = 0.0, self.height
+                if net in TOP_PORTS:
+                    high = self.height
+                if net in BOTTOM_PORTS:
+                    low = 0.0
+                if net in CENTRED:
+                    low, high = min(low, 2 * self.middle - high), max(high, 2 * self.middle - low)
+                if high - low < 0.75:
+                    low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+                trunks.setdefault(net, []).append((track, low, high))
+        for pair in MATCHED:
+            low = min(low for net in pair for _, low, _ in trunks[net])
+            high = max(high for net in pair for _, _, high in trunks[net])
+            for net in pair:
+                trunks[net] = [(track, low, high) for track, _, _ in trunks[net]]
+        for net, pieces in trunks.items():
+            for track, low, high in pieces:
+                x = TRACK[track]
+                self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+
+        # guards
+        for net, track, line, output in GUARDS:
+            (_, low, high), (_, output_low, output_high) = trunks[line][0], trunks[output][0]
+            low, high = max(low, output_low), min(high, output_high)
+            ys = [y for y in self.rails[net] if low <= y <= high]
             x = TRACK[track]
-            if high - low < 0.75:
-                low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
-            self.box("metal3", x - 0.1, low, x + 0.1, high, net)
+            self.box("metal3", x - 0.1, min([low] + [y - 0.15 for y in ys]), x + 0.1,
+                     max([high] + [y + 0.15 for y in ys]), net)
+            for y in ys:
+                self.square("via3", x, y, 0.19)
 
         # shields
         for net, track, inner, outer in SHIELDS:

@@ -164,6 +164,18 @@ centre of the slice. From the bitline end the rows are placed in this order.
 Every source, drain and gate reaches a vertical Metal3 trunk of its net through a Metal2 stub.
 The supplies and control lines cross the slice on Metal4 rails that join the next slice by
 abutment, vdd and vss at every tie row and each control line at the first row that uses it.
+pre_n and eq_n have a rail at every row that uses them instead, joined on Metal5 over a vss
+track, so that no trunk of theirs runs beside the mux outputs.
+
+eq_n, the mux line of the column not read and azb switch after auto-zero has ended, so each must
+couple into bl_mx and blb_mx alike. The mux outputs run on tracks 6 and 7 and end at the same
+height, so every rail of the precharge rows crosses both. The column mux has its bl_mx contact at
+the bottom of its row, next to the blb_mx contact of the row below, so each mux line meets bl_mx
+in one mux row and blb_mx in the other, and the precharge devices of the mux outputs sit near the
+centre, clear of the mux lines. The mux lines keep their trunks on tracks 4 and 9, with vdd on
+tracks 5 and 8 between them and the mux outputs, fed by a vdd rail in the mux rows. In the sixth
+cut eq_n ran beside blb_mx and pre_n beside bl_mx, and they coupled 0.39 and 1.10 fF (eq_n) and
+1.20 and 0.29 fF (pre_n) into bl_mx and blb_mx.
 
 The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both
 ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) lie one above the other
@@ -171,7 +183,10 @@ over the amplifier. Both top-plate islands sit in the gap between them, one on e
 isolation row, so each top-plate trunk is 1.1 um long. The az rail lies midway between the
 islands and iso has one rail 1.71 um to each side of it, so that an edge of either line reaches
 both islands and both bottom plates alike. A kick on one plate alone after the auto-zero phase
-would read as an offset. The inverter pMOS follow the cross-coupling row across the well edge
+would read as an offset. The az and iso trunks are mirrored about the middle of the pair, so
+that each runs as far under one bottom plate as under the other. The azb rail still lies under
+the lower bottom plate, at the auto-zero dummy row, so azb couples 0.44 fF into blb_mx and none
+into bl_mx. The inverter pMOS follow the cross-coupling row across the well edge
 without a tie row between them, and each is drawn as two parallel 0.8 um devices, which LVS
 merges.
 
@@ -193,8 +208,8 @@ right.
 |---|---|---|
 | 2 and 11 | top1 and top2 at the islands, sa_en at its rail | dlat |
 | 3 and 10 | in1, in2 | rst_n, set_n |
-| 4 and 9 | azb at its rail, vss along the inputs | rst_mid, set_mid |
-| 5 and 8 | iso at the islands, then sa_outb, sa_out | sa_outb, sa_out, then qb_int on track 5 |
+| 4 and 9 | iso at the islands, azb at its rail, vss along the inputs | rst_mid, set_mid |
+| 5 and 8 | sa_outb, sa_out | sa_outb, sa_out, then qb_int on track 5 |
 | 6 and 7 | az | q on track 7 |
 
 The vss pieces on tracks 4 and 9 lie between each inverter's input and its own output. The iso,
