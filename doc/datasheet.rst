@@ -37,17 +37,17 @@ is specified into 10 fF of wire and a kit flip-flop D pin. RCNT = 3 is the recom
 Read cycle
 ----------
 
-A read starts at the rising clock edge. The sequencer registers the address and raises its
-requests 1.0 ns later. The phase driver turns off the equaliser and the unselected mux device,
-ends auto-zero, and raises the word line and the replica word line together. Once the replica
-bitline has fallen past its detector, SA_EN cross-couples the pair and ISO opens. DLAT rises
-with SA_EN and opens the data latch, a clocked stage that compares the two amplifier outputs and
-sets Q through a set-reset latch. Once the stage has decided, Q no longer follows the pair.
-Precharge returns after ISO has fallen. At the falling clock edge DLAT falls and resets the
-clocked stage while the set-reset latch holds Q, the amplifier is released and auto-zero runs
-through the clock-low half. A write follows the
-same order with the write driver on the selected column. After reset the first access may
-follow the first falling clock edge.
+A read starts at the rising clock edge. The sequencer registers the address and raises its requests
+1.0 ns later. The phase driver ends auto-zero, then turns off the equaliser and the unselected mux
+device, and once both are off raises the word line and the replica word line together. Once the
+replica bitline has fallen past its detector, SA_EN cross-couples the pair and ISO opens. DLAT
+rises with SA_EN and opens the data latch, a clocked stage that compares the two amplifier outputs
+and sets Q through a set-reset latch. Once the stage has decided, Q no longer follows the pair.
+Precharge returns after ISO has fallen. At the falling clock edge DLAT falls and resets the clocked
+stage while the set-reset latch holds Q, the amplifier is released and auto-zero runs through the
+clock-low half. A write drives the selected column through the write driver, with the equaliser and
+both mux devices off from its start. After reset the first access may follow the first falling
+clock edge.
 
 .. figure:: figures/timing_diagram.png
 

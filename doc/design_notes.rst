@@ -873,8 +873,8 @@ come from are these.
 - The bitline split at ``sa_en`` is 512 mV, against the 52 mV that the RCNT rule needs. At
   1.5 mV/ps the replica could fire about 0.3 ns earlier, but the amplifier would then start
   regeneration from a smaller split.
-- ``az`` falls 583 ps after the requests, because the equaliser and the unselected mux must be seen
-  off first, and they follow the requests and the address from the sequencer. Twice the pull-down
+- ``az`` fell 583 ps after the requests, because the equaliser and the unselected mux had to be
+  seen off first, and they follow the requests and the address from the sequencer. Twice the pull-down
   on ``az`` and 5 um in place of 3 um in the equaliser and mux drivers gave back only 35 ps
   (``runs/sim/2026-12-25_replica_timing_ss_az_drivers``). In the read at 25 ns the chain has seven
   stages of 64 to 185 ps each at ss, and the decoder's dummy is ready 236 ps before ``az`` is seen
@@ -885,8 +885,8 @@ come from are these.
 
 Auto-zero released with its request
 -----------------------------------
-The phase driver ends auto-zero only once the equaliser and the unselected mux are seen off, so
-that the loop takes up their turn-off charge. A trial that ended auto-zero with its request brought
+The phase driver then ended auto-zero only once the equaliser and the unselected mux were seen
+off, so that the loop would take up their turn-off charge. A trial that ended auto-zero with its request brought
 access at ss from 3.75 to 3.51 ns and lowered the offset sigma over the same 40 samples from 2.52
 to 2.26 mV at tt and from 3.69 to 2.67 mV at sf, while single samples moved by up to 7.5 mV. The
 likely cause is that ``az`` falls only about 0.3 ns after those edges at ss, while the loop is
@@ -896,9 +896,9 @@ step lands on the held inputs, 26.5 mV at ff against the plan's 20 mV, and moves
 by up to 275 mV. The word line is no longer interlocked behind the equaliser and the mux. Eight
 samples at ff and ss gave 2.84 and 2.22 mV against 2.67 and 2.33 mV, no clear gain. A fixed order
 (the equaliser and mux off once ``az`` is seen low, the word line once both are seen off) puts the
-three stages back in series and, by a count of its gates, gives the time back, so the next step is
-to find how much of the offset gain a fixed order keeps (``runs/sim/2026-12-25_az_release_trial``,
-branch azorder).
+three stages back in series and, by a count of its gates, gives the time back
+(``runs/sim/2026-12-25_az_release_trial``, branch azorder). That order is the one now built (see
+"Auto-zero ended before its inputs had settled").
 
 Static data latch held back by the amplifier
 --------------------------------------------
@@ -943,3 +943,47 @@ runs are in ``runs/sim/2026-12-25_data_latch_trials``.
 The first cut of the clocked stage had no wiring on its inner nodes, and one trial of the
 offset bench stopped with "timestep too small" as ``dlat`` rose. Estimated wire loads of 1 to
 2 fF on those nodes, which the drawn slice exceeds, cured it.
+
+Auto-zero ended before its inputs had settled
+---------------------------------------------
+The ``az_settle`` bench held ``az`` on through the instants it judged, so no access started
+before them, and it gave 0.10 mV at ss, -40 C. In a read the phase driver turned off the
+equaliser and the unselected mux first and ended auto-zero once both were seen off. Their
+turn-off lifted both mux outputs by 38 mV and each inverter input by about 12 mV, 0.2 to 0.3 ns
+before ``az`` started to fall. The loop's slow mode at ss, -40 C is the coupling capacitor
+recharging through the isolation switch, about 0.42 ns a time constant, so little of the step
+was gone. ``az_settle_read`` runs the whole macro through four reads that alternate 00 and ff
+and compares each input where ``az`` starts to fall with its value at the end of a long
+clock-low phase. It read 8.62 mV on the schematic slice and 19.1 mV on the drawn slice's
+extraction, where ``eq_n`` couples 1.10 fF into ``blb_mx`` and 0.39 fF into ``bl_mx``, so the
+inputs also split by 4.9 mV.
+
+``az`` now falls with its request, the equaliser and the unselected mux turn off once ``az`` is
+seen low (at once in a write), and the word line waits for both to be seen off. Their step
+reaches the held inputs as a common-mode step of about 16 mV at ss, -40 C. Without mismatch it
+moves the amplifier outputs by 126 to 210 mV between the fall of ``az`` and the replica word
+line (sf and ff), against 2 to 35 mV before, within the 0.3 V of trip that the pre-gain needs,
+and the pre-gain stays at 3.9 to 4.7.
+
+With that order alone the inputs were still 2.30 mV off. As ``az_off`` rose, the 2.5 um pmos of
+the ``az`` driver released its channel charge into the boosted line and lifted ``az`` by 60 mV
+and the inputs by 2.7 mV just as ``az`` began to fall. A 1 um pmos halved the lift (1.44 mV), but
+on the drawn slice's heavier ``az`` line ``az`` then took 1.2 ns to reach its level after a read,
+and the loop was still 10 mV from settled when the next request came (12.1 mV). The pmos is
+2.5 um again and its gate follows ``az_off`` through two inverters, so the nmos already pulls
+``az`` down when the pmos lets go. The error is now 0.51 mV on the schematic and 1.02 mV on the
+extraction.
+
+The read at ss takes 3.505 ns (3.519 ns before) and the read energy at tt is 3.974 pJ (3.96 pJ).
+Over the same eight samples the offset sigma moved from 4.65 to 3.17 mV at sf and from 2.36 to
+2.57 mV at tt, and it is 2.88 mV at ff, 2.34 mV at ss and 2.27 mV at fs.
+
+On the drawn slice every line that moves after auto-zero now reads as offset if it couples more
+into one mux output than into the other. With the sixth cut the offset bench at tt gave 11.0 mV
+without mismatch, against -0.9 mV with the former order, because ``eq_n`` ran beside ``blb_mx``
+(1.10 against 0.39 fF). In the seventh cut ``eq_n`` and ``pre_n`` have a rail at every row that
+uses them, the mux outputs end at the same height, and the mux and ``az`` lines reach both outputs
+alike (0.10 and 0.10 fF from ``eq_n``). It gives 4.8 mV at tt and 4.6 mV at ss without mismatch.
+About 1 mV of that is ``azb``, whose rail lies under the lower bottom plate alone (0.44 fF into
+``blb_mx``), and the rest was not split. The runs are in
+``runs/sim/2026-12-26_az_settle_read.txt``.

@@ -173,22 +173,19 @@ height, so every rail of the precharge rows crosses both. The column mux has its
 the bottom of its row, next to the blb_mx contact of the row below, so each mux line meets bl_mx
 in one mux row and blb_mx in the other, and the precharge devices of the mux outputs sit near the
 centre, clear of the mux lines. The mux lines keep their trunks on tracks 4 and 9, with vdd on
-tracks 5 and 8 between them and the mux outputs, fed by a vdd rail in the mux rows. In the sixth
-cut eq_n ran beside blb_mx and pre_n beside bl_mx, and they coupled 0.39 and 1.10 fF (eq_n) and
-1.20 and 0.29 fF (pre_n) into bl_mx and blb_mx.
+tracks 5 and 8 between them and the mux outputs, fed by a vdd rail in the mux rows.
 
-The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both
-ends of its matched rows. The two coupling capacitors (3.6 x 3.6 um) lie one above the other
-over the amplifier. Both top-plate islands sit in the gap between them, one on each side of the
-isolation row, so each top-plate trunk is 1.1 um long. The az rail lies midway between the
-islands and iso has one rail 1.71 um to each side of it, so that an edge of either line reaches
-both islands and both bottom plates alike. A kick on one plate alone after the auto-zero phase
-would read as an offset. The az and iso trunks are mirrored about the middle of the pair, so
-that each runs as far under one bottom plate as under the other. The azb rail still lies under
-the lower bottom plate, at the auto-zero dummy row, so azb couples 0.44 fF into blb_mx and none
-into bl_mx. The inverter pMOS follow the cross-coupling row across the well edge
-without a tie row between them, and each is drawn as two parallel 0.8 um devices, which LVS
-merges.
+The amplifier is mirror-symmetric about the centre of the slice, with shorted dummies at both ends
+of its matched rows. The two coupling capacitors (3.6 x 3.6 um) lie one above the other over the
+amplifier. Both top-plate islands sit in the gap between them, one on each side of the isolation
+row, so each top-plate trunk is 1.1 um long. The az rail lies midway between the islands and iso
+has one rail 1.71 um to each side of it, so that an edge of either line reaches both islands and
+both bottom plates alike. A kick on one plate alone after the auto-zero phase would read as an
+offset. The az and iso trunks are mirrored about the middle of the pair, so that each runs as far
+under one bottom plate as under the other. The azb rail lies under the lower bottom plate alone, at
+the auto-zero dummy row, so azb couples 0.44 fF into blb_mx and none into bl_mx (see
+`signoff/pending`). The inverter pMOS follow the cross-coupling row across the well edge without a
+tie row between them, and each is drawn as two parallel 0.8 um devices, which LVS merges.
 
 The data latch lies below the amplifier's pMOS, behind one tie row. Its clocked stage is
 mirror-symmetric like the amplifier, the set side on the right next to the sa_out track, with
@@ -222,38 +219,42 @@ parts being dlat (1.6 and 1.3 fF) and vdd.
 The extraction of the slice (`signoff extract signoff/sense_slice.toml sense_slice`, capacitance
 only) gives the following wiring per slice, summed over every capacitor on each net of
 `build/extracted/sense_slice.spice`. The cuts are the layouts of commits 30d1fab (first), 0bb706a
-(second), ecef3e0 (fourth), 384c57f (fifth) and 5e67453 (sixth, with the clocked data latch);
-the third kept none of its trials. The pre-gain and offset come from the offset bench at tt
-without mismatch, and the access from the macro's checkerboard bench at ss with the extracted
-slice in place of the schematic one (the sixth cut's from replica_timing), all with RCNT = 3
-except the first cut's (RCNT = 0). The sixth cut's pre-gain is lower partly because the bench
-now prints it with the clocked stage loading the outputs.
+(second), ecef3e0 (fourth), 384c57f (fifth), 5e67453 (sixth, with the clocked data latch) and
+bb0cf93 (seventh, with the lines that move after auto-zero balanced between the mux outputs); the
+third kept none of its trials. The pre-gain and offset come from the offset bench at tt without
+mismatch, and the access from the macro's checkerboard bench at ss with the extracted slice in
+place of the schematic one (the sixth and seventh cuts' from replica_timing), all with RCNT = 3
+except the first cut's (RCNT = 0). The sixth cut's pre-gain is lower partly because the bench now
+prints it with the clocked stage loading the outputs. The seventh cut's figures come with the
+present phase order, which ends auto-zero before the equaliser and the unselected mux turn off.
+With it the sixth cut gives 11.0 mV, and of the seventh cut's 4.8 mV about 1 mV comes from azb.
 
-| Extracted figure | First cut | Second cut | Fourth cut | Fifth cut | Sixth cut |
-|---|---|---|---|---|---|
-| slice height | 79.1 um | 79.1 um | 82.3 um | 68.9 um | 74.9 um |
-| in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | 5.1, 5.3 fF | 5.1, 5.3 fF | 5.1, 5.3 fF |
-| top1, top2 | 4.0, 4.6 fF | 3.4, 4.5 fF | 2.2, 2.3 fF | 2.2, 2.3 fF | 2.2, 2.3 fF |
-| sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | 5.4, 5.3 fF | 5.5, 5.4 fF | 5.9, 5.8 fF |
-| az, azb, iso | 8.2, 8.4, 5.4 fF | 7.9, 6.7, 7.1 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF |
-| dlat | 8.0 fF | 8.4 fF | 5.2 fF | 6.0 fF | 9.3 fF |
-| rst_n, set_n | 6.3, 6.3 fF | 8.6, 8.5 fF | 8.4, 8.4 fF | 3.4, 3.4 fF | 6.2, 6.5 fF |
-| qb_int, q_int | 9.0, 8.0 fF | 9.6, 7.9 fF | 6.0, 4.4 fF | 4.7, 4.4 fF | 3.9 fF, none (q) |
-| q | 4.9 fF | 10.8 fF | 1.2 fF | 1.8 fF | 3.7 fF |
-| pre_gain at tt | 1.46 | 2.31 | 3.72 | 3.65 | 2.49 |
-| offset at tt without mismatch | 8.5 mV | -1.0 mV | -2.3 mV | -2.6 mV | -0.3 mV |
-| access at ss in the macro | not run | 4.80 ns | 4.34 ns | 4.09 ns | 3.83 ns |
+| Extracted figure | First cut | Second cut | Fourth cut | Fifth cut | Sixth cut | Seventh cut |
+|---|---|---|---|---|---|---|
+| slice height | 79.1 um | 79.1 um | 82.3 um | 68.9 um | 74.9 um | 74.9 um |
+| in1, in2 | 7.8, 8.1 fF | 7.6, 8.0 fF | 5.1, 5.3 fF | 5.1, 5.3 fF | 5.1, 5.3 fF | 5.2, 5.3 fF |
+| top1, top2 | 4.0, 4.6 fF | 3.4, 4.5 fF | 2.2, 2.3 fF | 2.2, 2.3 fF | 2.2, 2.3 fF | 2.2, 2.3 fF |
+| sa_out, sa_outb | 12.5, 12.8 fF | 10.9, 11.2 fF | 5.4, 5.3 fF | 5.5, 5.4 fF | 5.9, 5.8 fF | 5.9, 5.7 fF |
+| az, azb, iso | 8.2, 8.4, 5.4 fF | 7.9, 6.7, 7.1 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF | 3.1, 2.4, 4.5 fF | 3.3, 2.4, 4.4 fF |
+| dlat | 8.0 fF | 8.4 fF | 5.2 fF | 6.0 fF | 9.3 fF | 9.3 fF |
+| rst_n, set_n | 6.3, 6.3 fF | 8.6, 8.5 fF | 8.4, 8.4 fF | 3.4, 3.4 fF | 6.2, 6.5 fF | 6.2, 6.5 fF |
+| qb_int, q_int | 9.0, 8.0 fF | 9.6, 7.9 fF | 6.0, 4.4 fF | 4.7, 4.4 fF | 3.9 fF, none (q) | 3.9 fF, none (q) |
+| q | 4.9 fF | 10.8 fF | 1.2 fF | 1.8 fF | 3.7 fF | 3.7 fF |
+| pre_gain at tt | 1.46 | 2.31 | 3.72 | 3.65 | 2.49 | 2.42 |
+| offset at tt without mismatch | 8.5 mV | -1.0 mV | -2.3 mV | -2.6 mV | -0.3 mV | 4.8 mV |
+| access at ss in the macro | not run | 4.80 ns | 4.34 ns | 4.09 ns | 3.83 ns | 3.82 ns |
 
 The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
 `_offset_tt_extracted_slice_macro` and `_macro_checker_ss_ff_extracted_slice` (second),
 `_macro_checker_ss_extracted_slice_attempt2` (fourth),
-`_macro_checker_ss_extracted_slice_attempt4` (fifth, with the wiring of every cut) and
-`runs/sim/2026-12-25_data_latch_trials` (sixth).
+`_macro_checker_ss_extracted_slice_attempt4` (fifth, with the wiring of every cut),
+`runs/sim/2026-12-25_data_latch_trials` (sixth) and `runs/sim/2026-12-26_az_settle_read.txt`
+(seventh).
 
 The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice. The
-sixth cut's extraction reads at ss in 3.83 ns in replica_timing, against 4.48 ns for the fifth
-cut on the same bench, but with it the macro's checkerboard read takes 4.77 pJ at tt against the
-specification's 4.0 pJ, so it is not yet the macro's slice (see `signoff/pending`). The earlier
+seventh cut's extraction reads at ss in 3.82 ns in replica_timing, against 4.48 ns for the fifth
+cut on the same bench, but with the sixth cut the macro's checkerboard read took 4.77 pJ at tt
+against the specification's 4.0 pJ, so it is not yet the macro's slice (see `signoff/pending`). The earlier
 cuts read the checkerboard at ss without a bit error in 4.80, 4.34 and 4.09 ns, with the former
 0.6 ns sequencer delay. In those cuts the static data latch's nands saw both amplifier outputs
 above their trip point at sa_en, and the nand on the losing side sagged until the pair had
