@@ -114,6 +114,7 @@ foreach k 1 2 3 4
   set edge = $edges[$k]
   set word = $words[$k]
   let from = $edge + 0.2n
+  unlet window_start window_end az_start_level
   meas tran t_req$k when v(xdut.az_req)=$&half_clock fall=1 td=$&from
   meas tran t_half$k when v(xdut.az)=$&half fall=1 td=$&from
   let window_start = t_req$k
@@ -122,6 +123,7 @@ foreach k 1 2 3 4
   let az_start_level = az_peak$k - 0.005
   meas tran t_start$k when v(xdut.az)=$&az_start_level fall=1 td=$&window_start
   foreach b 0 1 2 3 4 5 6 7
+    unlet e1 e2
     meas tran s1_$k$b find in1_$b at=t_start$k
     meas tran s2_$k$b find in2_$b at=t_start$k
     let e1 = s1_$k$b - set1_$b
@@ -141,8 +143,13 @@ let settle_error_mv = 1000 * worst
 let split_error_mv = 1000 * worst_split
 let hold_drift_mv = 1000 * drift
 let settled_v = set1_0
-echo "settle_error_mv = $&settle_error_mv"
-echo "split_error_mv = $&split_error_mv"
+* the instants are only those of the reads, so a read that failed leaves no figure
+if errors = 0
+  echo "settle_error_mv = $&settle_error_mv"
+  echo "split_error_mv = $&split_error_mv"
+else
+  echo "no figure: $&errors bits read wrong"
+end
 echo "hold_drift_mv = $&hold_drift_mv"
 echo "settled_v = $&settled_v"
 echo "read_errors = $&errors"

@@ -959,11 +959,14 @@ extraction, where ``eq_n`` couples 1.10 fF into ``blb_mx`` and 0.39 fF into ``bl
 inputs also split by 4.9 mV.
 
 ``az`` now falls with its request, the equaliser and the unselected mux turn off once ``az`` is
-seen low (at once in a write), and the word line waits for both to be seen off. Their step
-reaches the held inputs as a common-mode step of about 16 mV at ss, -40 C. Without mismatch it
-moves the amplifier outputs by 126 to 210 mV between the fall of ``az`` and the replica word
-line (sf and ff), against 2 to 35 mV before, within the 0.3 V of trip that the pre-gain needs,
-and the pre-gain stays at 3.9 to 4.7.
+seen low (at once in a write), and the word line waits for both to be seen off. Their charge
+reaches the held inputs as a common-mode step of 22 to 26.5 mV at the five corners, measured
+from the start of the ``az`` fall to ``sa_en`` (6 to 11 mV before), and 35 mV at ff in the first
+read after an access whose replica never fired. The plan bounds that step at 20 mV so that the
+outputs stay within 0.3 V of trip. The bound is exceeded on purpose. Over eight mismatch samples
+the outputs move at most 226 mV (ff) between the fall of ``az`` and the replica word line, the
+pre-gain without mismatch stays at 3.9 to 4.7 (3.7 to 4.5 before), and the row
+``output_step_after_az`` holds that move to 300 mV on the forty samples of every offset corner.
 
 With that order alone the inputs were still 2.30 mV off. As ``az_off`` rose, the 2.5 um pmos of
 the ``az`` driver released its channel charge into the boosted line and lifted ``az`` by 60 mV
@@ -971,10 +974,13 @@ and the inputs by 2.7 mV just as ``az`` began to fall. A 1 um pmos halved the li
 on the drawn slice's heavier ``az`` line ``az`` then took 1.2 ns to reach its level after a read,
 and the loop was still 10 mV from settled when the next request came (12.1 mV). The pmos is
 2.5 um again and its gate follows ``az_off`` through two inverters, so the nmos already pulls
-``az`` down when the pmos lets go. The error is now 0.51 mV on the schematic and 1.02 mV on the
-extraction.
+``az`` down when the pmos lets go. With a 0.6 um pull-up in the second inverter the two overlapped
+for 174 ps at ss and drew ``vb_az`` down to 0.70 V, 0.38 V below the supply, which forward-biases
+the source junction of the bootstrap's precharge pmos. A 2 um pull-up cut the overlap to about
+125 ps and ``vb_az`` stays above 0.88 V. The error is now 0.49 mV on the schematic and 1.18 mV on the drawn slice's extraction.
 
-The read at ss takes 3.505 ns (3.519 ns before) and the read energy at tt is 3.974 pJ (3.96 pJ).
+The read at ss takes 3.509 ns (3.519 ns before) and the read energy at tt is 3.974 pJ (3.96 pJ,
+with the first delay inverters).
 Over the same eight samples the offset sigma moved from 4.65 to 3.17 mV at sf and from 2.36 to
 2.57 mV at tt, and it is 2.88 mV at ff, 2.34 mV at ss and 2.27 mV at fs.
 

@@ -365,3 +365,9 @@ stated. Their records are under ``runs/sim``, ``runs/offset``, ``runs/mc`` and `
      - low
      - No fix. The nand driving Q is the widest device of the latch.
      - Not run separately.
+   * - X1
+     - Auto-zero ended 0.2 ns after the equaliser and mux turned off, with the inputs 8.6 mV
+       unsettled at ss, -40 C.
+     - blocks az_settling
+     - ``az`` falls first. Their 22 to 27 mV step, over the plan's 20 mV, is kept.
+     - az_settling_read, output_step_after_az

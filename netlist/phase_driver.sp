@@ -156,8 +156,8 @@ xpd pre_on pre_n vdd vss inv wn=1u wp=1.5u $ 33 fF of precharge gates and wire, 
 * into a line that the nmos is already pulling down, instead of lifting az and the inputs
 * as auto-zero ends.
 xazg az_req iso sa_low az_off vdd vss nand3 wn=1.2u wp=1u
-xazd1 az_off azp_n vdd vss inv wn=0.3u wp=0.6u
-xazd2 azp_n azp vdd vss inv wn=0.6u wp=0.6u
+xazd1 az_off azp_n vdd vss inv wn=0.6u wp=0.6u
+xazd2 azp_n azp vdd vss inv wn=0.6u wp=2u
 xazp az azp vb_az vb_az sg13_lv_pmos w=2.5u l=0.13u $ az rises early in the low phase
 xazn az az_off vss vss sg13_lv_nmos w=2u l=0.13u $ az falls ahead of wl_en
 xbaz az_off az vb_az vdd vss phase_bootstrap cw=2.6u cl=2.6u

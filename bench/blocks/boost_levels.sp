@@ -94,7 +94,7 @@ xrep rwl rpre_n vdd vdd rbl rbl_flag vdd 0 replica_column
 .options klu
 
 .control
-save vdd clk az iso sa_en eq_n mux0_n mux1_n rbl_done xpd.az_off xpd.iso_cmd xpd.sa_arm_n xpd.iso_off
+save vdd clk az iso sa_en eq_n mux0_n mux1_n rbl_done xpd.az_off xpd.azp xpd.iso_cmd xpd.sa_arm_n xpd.iso_off
 + xpd.iso_keep xpd.vb_az xpd.vb_iso xpd.vb_sa
 + xpd.xbaz.bst xpd.xbaz.bst_n xpd.xbaz.gate xpd.xbaz.bp xpd.xbaz.line_n
 + xpd.xbiso.bst xpd.xbiso.bst_n xpd.xbiso.gate xpd.xbiso.bp xpd.xbiso.line_n
@@ -133,9 +133,13 @@ let pair3 = vecmax(abs(v(sa_en)))
 if pair3 > vgs_max
   let vgs_max = pair3
 end
-let pair4 = vecmax(abs(v(xpd.vb_az) - v(xpd.az_off)))
+let pair4 = vecmax(abs(v(xpd.vb_az) - v(xpd.azp)))
 if pair4 > vgs_max
   let vgs_max = pair4
+end
+let pair11 = vecmax(abs(v(az) - v(xpd.azp)))
+if pair11 > vgs_max
+  let vgs_max = pair11
 end
 let pair5 = vecmax(abs(v(az) - v(xpd.az_off)))
 if pair5 > vgs_max
@@ -270,6 +274,7 @@ let az_max_v = vecmax(v(az))
 let iso_max_v = line_iso
 let sa_max_v = line_sa
 let vb_az_max_v = vecmax(v(xpd.vb_az))
+let vb_az_min_v = vecmin(v(xpd.vb_az))
 let vb_iso_max_v = rail_iso
 let vb_sa_max_v = rail_sa
 let vgs_max_v = vgs_max
@@ -283,7 +288,7 @@ let sa_boosted_ns = (sa_down - sa_up) * 1e9
 let az_boosted_ns = (az_down - az_up) * 1e9
 let iso_boosted_ns = (iso_to - iso_up) * 1e9
 print line_max_v rail_max_v vgs_max_v
-print az_max_v iso_max_v sa_max_v vb_az_max_v vb_iso_max_v vb_sa_max_v
+print az_max_v iso_max_v sa_max_v vb_az_max_v vb_iso_max_v vb_sa_max_v vb_az_min_v
 print sa_boost_low_mv az_boost_low_mv iso_boost_low_mv sa_droop_mv az_droop_mv iso_droop_mv
 print sa_boosted_ns az_boosted_ns iso_boosted_ns
 .endc
