@@ -11,7 +11,8 @@ rrcnt1 rcnt1 vddd 1k
 
 * Reads of addresses 0, 1, 3 and 2 at the rising edges at 15, 25, 35 and 45 ns return 00, ff,
 * 00 and ff, so every auto-zero phase that a read ends follows the reset or a read of the other
-* value. The clock then stays low, and the end of that long phase gives each input's settled value.
+* value. The clock then stays low, and the end of that long phase gives each input's settled
+* value (piste.settle measures them).
 vclk clk_source 0 pwl(0 0 4.95n 0 5.05n {vddd} 9.95n {vddd} 10.05n 0
 + 14.95n 0 15.05n {vddd} 19.95n {vddd} 20.05n 0 24.95n 0 25.05n {vddd} 29.95n {vddd} 30.05n 0
 + 34.95n 0 35.05n {vddd} 39.95n {vddd} 40.05n 0 44.95n 0 45.05n {vddd} 49.95n {vddd} 50.05n 0)
@@ -71,10 +72,6 @@ xff7 capture7 capture_n7 clk q7 rst_n vddd 0 sg13g2_dfrbp_1
 * the cosim bridges would otherwise force trtol to 1
 set xtrtol=7
 run
-let va = v(vdda)[0]
-let vd = v(vddd)[0]
-let half = 0.5 * va
-let half_clock = 0.5 * vd
 let in1_0 = v(xdut.xslice0.xsa.in1)
 let in1_1 = v(xdut.xslice1.xsa.in1)
 let in1_2 = v(xdut.xslice2.xsa.in1)
@@ -91,67 +88,9 @@ let in2_4 = v(xdut.xslice4.xsa.in2)
 let in2_5 = v(xdut.xslice5.xsa.in2)
 let in2_6 = v(xdut.xslice6.xsa.in2)
 let in2_7 = v(xdut.xslice7.xsa.in2)
-
-* settled inputs, 14 ns into the last low phase, and their drift over its last 2 ns
-let drift = 0
-foreach b 0 1 2 3 4 5 6 7
-  meas tran set1_$b find in1_$b at=64n
-  meas tran set2_$b find in2_$b at=64n
-  meas tran early1_$b find in1_$b at=62n
-  meas tran early2_$b find in2_$b at=62n
-  let drift = max(drift, max(abs(set1_$b - early1_$b), abs(set2_$b - early2_$b)))
-end
-
-* reads: clock edge and word read (1 for ff)
-set edges = ( 15n 25n 35n 45n )
-set words = ( 0 1 0 1 )
-
-* each input where az starts to fall, 5 mV below its highest level after the request
-let worst = 0
-let worst_split = 0
-let errors = 0
-foreach k 1 2 3 4
-  set edge = $edges[$k]
-  set word = $words[$k]
-  let from = $edge + 0.2n
-  unlet window_start window_end az_start_level
-  meas tran t_req$k when v(xdut.az_req)=$&half_clock fall=1 td=$&from
-  meas tran t_half$k when v(xdut.az)=$&half fall=1 td=$&from
-  let window_start = t_req$k
-  let window_end = t_half$k
-  meas tran az_peak$k max v(xdut.az) from=$&window_start to=$&window_end
-  let az_start_level = az_peak$k - 0.005
-  meas tran t_start$k when v(xdut.az)=$&az_start_level fall=1 td=$&window_start
-  foreach b 0 1 2 3 4 5 6 7
-    unlet e1 e2
-    meas tran s1_$k$b find in1_$b at=t_start$k
-    meas tran s2_$k$b find in2_$b at=t_start$k
-    let e1 = s1_$k$b - set1_$b
-    let e2 = s2_$k$b - set2_$b
-    let worst = max(worst, max(abs(e1), abs(e2)))
-    let worst_split = max(worst_split, abs(e1 - e2))
-  end
-  let expected = $word * va
-  let sample_time = $edge + 9.5n
-  foreach b 0 1 2 3 4 5 6 7
-    meas tran q$k$b find v(q$b) at=$&sample_time
-    let errors = errors + (abs(q$k$b - expected) gt half)
-  end
-end
-
-let settle_error_mv = 1000 * worst
-let split_error_mv = 1000 * worst_split
-let hold_drift_mv = 1000 * drift
-let settled_v = set1_0
-* the instants are only those of the reads, so a read that failed leaves no figure
-if errors = 0
-  echo "settle_error_mv = $&settle_error_mv"
-  echo "split_error_mv = $&split_error_mv"
-else
-  echo "no figure: $&errors bits read wrong"
-end
-echo "hold_drift_mv = $&hold_drift_mv"
-echo "settled_v = $&settled_v"
-echo "read_errors = $&errors"
+let az_req = v(xdut.az_req)
+let az = v(xdut.az)
+write settle.raw vdda vddd az_req az q0 q1 q2 q3 q4 q5 q6 q7
++ in1_0 in1_1 in1_2 in1_3 in1_4 in1_5 in1_6 in1_7 in2_0 in2_1 in2_2 in2_3 in2_4 in2_5 in2_6 in2_7
 .endc
 .end
