@@ -98,20 +98,23 @@ Clock stopped
 -------------
 
 While the clock is low the bitlines float at VDDA and the sixteen inverters stay biased at their
-trip points. With the clock high the macro draws only leakage.
+trip points. IDDA with the clock held high is the average from 200 to 300 ns after the last rising
+edge, and the current settles higher afterwards, because after an idle rising edge the replica
+bitline floats with its precharge off and leaks down through its detector's trip point. No run has
+held the clock high until the current settled, so no settled figure is given.
 
-===================================================  ===========  ===========
-Figure at 125 C, no mismatch                          fs, 1.08 V   ff, 1.32 V
-===================================================  ===========  ===========
-IDDA, clock held low                                  238 uA       674 uA
-IDDA, clock held high                                 0.84 uA      5.3 uA
-Longest clock-low time after which a read is correct  over 100 us  over 100 us
-Least split at SA_EN in the first read after a stop   72 mV        323 mV
-===================================================  ===========  ===========
+=========================================================  ===========  ===========
+Figure at 125 C, no mismatch                                fs, 1.08 V   ff, 1.32 V
+=========================================================  ===========  ===========
+IDDA, clock held low                                        238 uA       674 uA
+IDDA, clock held high, 200 to 300 ns after the last edge    0.84 uA      5.3 uA
+Longest clock-low time after which a read is correct        over 100 us  over 100 us
+=========================================================  ===========  ===========
 
 The runs are runs/sim/2026-12-24_standby_current_{fs,ff}_125 and
-runs/sim/2026-12-24_floating_bitline_{fs,ff}_125. The first cycle after the clock has been held
-low for more than 3 us must be idle, so that precharge restores the bitlines before an access.
+runs/sim/2026-12-24_floating_bitline_{fs,ff}_125, on the design of 2026-12-24. The first cycle
+after the clock has been held low for more than 3 us must be idle, so that precharge restores the
+bitlines before an access.
 
 Replica count
 -------------
@@ -157,13 +160,14 @@ upper bound.
 Layout
 ------
 
-The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 74.9 um tall, with
-the inverter pair and the data latch's clocked stage mirrored about the slice's centre line and
-the two MIM capacitors stacked over the pair. Its extraction reads both values from both columns at every corner (slice_read of the
-drawn-slice configuration, runs/ci/2026-12-25_ci_run_4, extracted). The macro with the extracted
-slice in place reads at ss in 3.83 ns (replica_timing, runs/sim/2026-12-25_data_latch_trials,
-extracted), but takes 4.77 pJ a read at tt against the specification's 4.0 pJ, so the macro's
-figures above are those of the schematic slice.
+The sense slice is drawn 6.4 um wide, the pitch of two bitcell columns, and 74.9 um tall, with the
+inverter pair and the data latch's clocked stage mirrored about the slice's centre line and the two
+MIM capacitors stacked over the pair. Its extraction reads both values from both columns at every
+corner (slice_read of the drawn-slice configuration, runs/ci/2026-12-25_ci_run_4, extracted). The
+macro with the extracted slice in place reads at ss in 3.82 ns, but takes 4.76 pJ a read at tt
+against the specification's 4.0 pJ, and its offset over 40 samples at each corner has a sigma of
+2.67 to 4.51 mV but a mean of 5.3 to 6.1 mV (runs/sim/2026-12-26_az_settle_read.txt, extracted), so
+the macro's figures above are those of the schematic slice.
 
 .. figure:: figures/sense_slice_layout.png
 

@@ -253,12 +253,14 @@ The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
 
 The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice. The
 seventh cut's extraction reads at ss in 3.82 ns in replica_timing, against 4.48 ns for the fifth
-cut on the same bench, but with the sixth cut the macro's checkerboard read took 4.77 pJ at tt
-against the specification's 4.0 pJ, so it is not yet the macro's slice (see `signoff/pending`). The earlier
-cuts read the checkerboard at ss without a bit error in 4.80, 4.34 and 4.09 ns, with the former
-0.6 ns sequencer delay. In those cuts the static data latch's nands saw both amplifier outputs
-above their trip point at sa_en, and the nand on the losing side sagged until the pair had
-regenerated (see the design notes), which the clocked data latch of the sixth cut avoids.
+cut on the same bench, but with it the macro's checkerboard read takes 4.76 pJ at tt against the
+specification's 4.0 pJ, and its offset over 40 samples, though its sigma is 2.67 to 4.51 mV over
+the five corners, has a mean of 5.3 to 6.1 mV, so it is not yet the macro's slice (see
+`signoff/pending`). The earlier cuts read the checkerboard at ss without a bit error in 4.80, 4.34
+and 4.09 ns, with the former 0.6 ns sequencer delay. In those cuts the static data latch's nands
+saw both amplifier outputs above their trip point at sa_en, and the nand on the losing side sagged
+until the pair had regenerated (see the design notes), which the clocked data latch of the sixth
+cut avoids.
 
 | Ports | Layer | Place |
 |---|---|---|
@@ -312,23 +314,26 @@ design before `iso` was made to wait for `sa_en`, which moved the access at ss w
 While the clock is low the bitlines float at VDDA, equalised and tied to BL_MX and BLB_MX, and
 every cell that stores 0 on a line leaks it away. At 125 C the lines of a slice reach a floor near
 ground (fs) or near 0.25 V (ff) within about 10 us. The first read after such a stop is still
-correct, because the cell that stores 1 charges its own bitline while the other stays low, but
-its split at SA_EN falls to 72 mV at fs and the stored 1 dips by 354 mV while it is read. After
-3 us the split is still 138 mV and the dip 31 mV. The first cycle after the clock has been held
-low for more than 3 us must therefore be idle, so that precharge restores the bitlines before
-the next access. With the clock low the sixteen inverters of the eight slices stay biased at
-their trip points, and with it high the macro draws only leakage. These runs were made before
-the two changes of phase order. The later one starts precharge up to 0.5 ns later in a read,
-which still turns it on 1.33 ns before the clock falls and leaves 4.26 ns of it in all at ss
-and -40 C (`runs/sim/2026-12-24_phase_sequence_review_u4`). Neither changes the clock-low state.
+correct, because the cell that stores 1 charges its own bitline while the other stays low, and the
+stored 1 dips by 354 mV at fs while it is read. The first cycle after the clock has been held low
+for more than 3 us must be idle, so that precharge restores the bitlines before the next access.
+With the clock low the sixteen inverters of the eight slices stay biased at their trip points. IDDA
+with the clock held high is the average from 200 to 300 ns after the last rising edge, and the
+current settles higher afterwards, because after an idle rising edge the replica bitline floats
+with its precharge off and leaks down through its detector's trip point. No run has held the clock
+high until the current settled, so no settled figure is given.
+
+These runs were made on the design of 2026-12-24. The split at SA_EN in the first read after a stop
+is not given, because the data latch and the phase order have changed since and floating_bitline
+has not been run again. The later phase orders move edges within an access, not the state the macro
+holds while the clock is low.
 
 | Figure at 125 C, schematic, no mismatch | fs, 1.08 V | ff, 1.32 V | Run |
 |---|---|---|---|
 | Clock-low time after which a read fails | none up to 100 us | none up to 100 us | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
-| Least split at SA_EN in the first read after a stop | 72 mV | 323 mV | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
-| Dip of the stored 1 in that read | 354 mV | 226 mV | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
+| Dip of the stored 1 in the first read after a stop | 354 mV | 226 mV | runs/sim/2026-12-24_floating_bitline_{fs,ff}_125 |
 | IDDA, clock held low | 238 uA | 674 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
-| IDDA, clock held high | 0.84 uA | 5.3 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
+| IDDA, clock held high, 200 to 300 ns after the last rising edge | 0.84 uA | 5.3 uA | runs/sim/2026-12-24_standby_current_{fs,ff}_125 |
 
 ## Sequencer tests
 
