@@ -9,8 +9,9 @@ vsup vdd 0 {vdd}
 
 * reltol=1e-3 moved the offset by 0.04 mV against 1e-4 at tt and runs in 60% of the time
 * The plain Newton start of the operating point reached nan at sf, -40 C, so gmin stepping
-* starts at once (noopiter).
-.options reltol=1e-3 noopiter klu
+* starts at once (noopiter). KLU stopped a trial of the conventional latch at tt with "timestep
+* too small" on a bitcell node as sa_en rose, so the default solver is used.
+.options reltol=1e-3 noopiter
 
 * columns, row 0 of column 0 holds the 1 that is read before the trial
 xc0 bl0 blb0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 column
