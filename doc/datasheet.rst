@@ -166,8 +166,10 @@ MIM capacitors stacked over the pair. Its extraction reads both values from both
 corner (slice_read of the drawn-slice configuration, runs/ci/2026-12-25_ci_run_4, extracted). The
 macro with the extracted slice in place reads at ss in 3.82 ns, but takes 4.76 pJ a read at tt
 against the specification's 4.0 pJ, and its offset over 40 samples at each corner has a sigma of
-2.67 to 4.51 mV but a mean of 5.3 to 6.1 mV (runs/sim/2026-12-26_az_settle_read.txt, extracted), so
-the macro's figures above are those of the schematic slice.
+2.67 to 4.51 mV when each trial follows a read of 1, but its threshold moves with the reads before
+it, and it fails offset_sigma at sf and at ss, 1.08 V, -40 C; its mean is 5.3 to 6.1 mV
+(runs/sim/2026-12-26_az_settle_read.txt, extracted), so the macro's figures above are those of the
+schematic slice.
 
 .. figure:: figures/sense_slice_layout.png
 

@@ -252,15 +252,16 @@ The runs are `runs/sim/2026-12-24_offset_tt_extracted_slice` (first cut),
 (seventh).
 
 The macro and offset rows of `signoff/piste_sense.toml` still simulate the schematic slice. The
-seventh cut's extraction reads at ss in 3.82 ns in replica_timing, against 4.48 ns for the fifth
-cut on the same bench, but with it the macro's checkerboard read takes 4.76 pJ at tt against the
-specification's 4.0 pJ, and its offset over 40 samples, though its sigma is 2.67 to 4.51 mV over
-the five corners, has a mean of 5.3 to 6.1 mV, so it is not yet the macro's slice (see
-`signoff/pending`). The earlier cuts read the checkerboard at ss without a bit error in 4.80, 4.34
-and 4.09 ns, with the former 0.6 ns sequencer delay. In those cuts the static data latch's nands
-saw both amplifier outputs above their trip point at sa_en, and the nand on the losing side sagged
-until the pair had regenerated (see the design notes), which the clocked data latch of the sixth
-cut avoids.
+seventh cut's extraction reads at ss in 3.82 ns in replica_timing, against 4.48 ns for the fifth cut
+on the same bench, but with it the macro's checkerboard read takes 4.76 pJ at tt against the
+specification's 4.0 pJ, and its offset over 40 samples has a sigma of 2.67 to 4.51 mV over the five
+corners when each trial follows a read of 1, but its threshold moves with the reads before it, and
+it fails offset_sigma at sf and at ss, 1.08 V, -40 C; its mean is 5.3 to 6.1 mV, so it is not yet
+the macro's slice (see `signoff/pending`). The earlier cuts read the checkerboard at ss without a
+bit error in 4.80, 4.34 and 4.09 ns, with the former 0.6 ns sequencer delay. In those cuts the
+static data latch's nands saw both amplifier outputs above their trip point at sa_en, and the nand
+on the losing side sagged until the pair had regenerated (see the design notes), which the clocked
+data latch of the sixth cut avoids.
 
 | Ports | Layer | Place |
 |---|---|---|
